@@ -1,0 +1,98 @@
+"""What every opal-slice cell shares: boundary, rails, tap strips, NWell and pSD regions, pins.
+
+A cell generator makes a CellFrame, draws its devices and wires into frame.cv (a Canvas on the
+top cell), places PCell variants with frame.place(), and calls frame.finish() to flatten the
+cell and refuse it if any variant came out broken.
+"""
+import os
+
+import klayout.db as db
+
+from opal_slice import tech, template as T
+from opal_slice.pcells import make_variant, verify_variant
+from opal_slice.pcells.draw import Canvas as _Canvas
+
+
+class CellFrame:
+    def __init__(self, name, bits=1, slices=1):
+        if slices != 1:
+            raise NotImplementedError("double-height frames come with the first 1 x 2 cell")
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.width = T.width_of(bits)
+        self.height = round(slices * T.SLICE_HEIGHT, 3)
+        self.cv = _Canvas(self.layout, self.cell)
+        self.variants = []
+        self._draw_frame()
+
+    # -- placing primitives ---------------------------------------------------------------
+    def place(self, pcell, x, y, **params):
+        """Make a variant of an OpalSlice PCell and place its origin at (x, y) um."""
+        variant = make_variant(self.layout, pcell, **params)
+        self.variants.append((pcell, variant))
+        self.cell.insert(db.CellInstArray(variant.cell_index(),
+                                          db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+        return variant
+
+    def via(self, bottom, top, x, y):
+        """A one-cut strap whose pads a wire of the cell continues."""
+        side = max(tech.rule("V1_a"), tech.rule("Vn_a")) if bottom.startswith("Metal") \
+            else tech.rule("Cnt_a")
+        return self.place("strap", x, y, bottom=bottom, top=top, width=side, length=side, cuts=1,
+                          alone=False)
+
+    # -- pins -----------------------------------------------------------------------------
+    def pin(self, name, layer_name, x1, y1, x2, y2):
+        """A pin: drawn metal, the same box on the .pin layer, and its name on .text."""
+        self.cv.box(layer_name, x1, y1, x2, y2)
+        self.cv.box(layer_name + ".pin", x1, y1, x2, y2)
+        self.cv.label(layer_name + ".text", name, round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+
+    def data_pin(self, name, track, y1, y2):
+        """A Metal2 data pin on track x = 0.48 i."""
+        x = T.DATA_TRACKS[track - 1]
+        half = tech.rule("Mn_a") / 2
+        self.pin(name, "Metal2", x - half, y1, x + half, y2)
+
+    def control_pin(self, role, name=None):
+        """A Metal3 control line on its role's track, the full cell width."""
+        y = T.control_y(role)
+        half = tech.rule("Mn_a") / 2
+        self.pin(name or role, "Metal3", 0, y - half, self.width, y + half)
+
+    # -- frame ----------------------------------------------------------------------------
+    def _draw_frame(self):
+        w, h, cv = self.width, self.height, self.cv
+        cv.box("prBoundary.boundary", 0, 0, w, h)
+        half = T.RAIL_WIDTH / 2
+        self.pin("VSS", "Metal1", 0, -half, w, half)
+        self.pin("VDD", "Metal1", 0, h - half, w, h + half)
+        # ties under both rails: the cell's wells are tied inside it (design review, finding 1)
+        pitch = T.M2_PITCH
+        self.place("tap_strip", 0, 0, kind="ptap1", length=w, pitch=pitch, offset=pitch / 2)
+        self.place("tap_strip", 0, h, kind="ntap1", length=w, pitch=pitch, offset=pitch / 2)
+        e = tech.rule("NW_e")
+        cv.box("NWell", -e, T.NWELL_Y, w + e, h + T.tap_strip_height() / 2 + e)
+        cv.box("pSD", 0, T.PSD_Y, w, T.PSD_TOP)
+
+    def finish(self, out_dir):
+        for name, variant in self.variants:
+            verify_variant(self.layout, variant, name)
+        self.cell.flatten(True)
+        # keep only the top cell: flattening leaves the variants' layouts behind
+        for c in list(self.layout.each_cell()):
+            if c.cell_index() != self.cell.cell_index():
+                self.layout.delete_cell(c.cell_index())
+        if self.cell.bbox().empty():
+            raise RuntimeError(f"{self.name}: the cell came out empty")
+        err = self.layout.error_layer()
+        if not self.cell.shapes(err).is_empty():
+            raise RuntimeError(f"{self.name}: shapes on the error layer")
+        os.makedirs(out_dir, exist_ok=True)
+        path = os.path.join(out_dir, self.name + ".gds")
+        opts = db.SaveLayoutOptions()
+        opts.write_context_info = False   # a plain GDS: no PCell context for other readers
+        self.layout.write(path, opts)
+        return path

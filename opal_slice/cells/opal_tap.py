@@ -1,0 +1,21 @@
+"""opal_tap: the slice end. NWell and substrate ties under both rails, no logic.
+
+Two Metal2 tracks wide (0.96 um): the ties of both wells, the rails, and room over the rails
+for the block's Metal1-to-Metal4 via stack on track 1 (x = 0.48), where nothing else is drawn.
+"""
+import sys
+
+from opal_slice import template as T
+from opal_slice.cells.frame import CellFrame
+
+NAME = "opal_tap"
+SITES = 2
+
+
+def build(out_dir):
+    f = CellFrame(NAME, bits=SITES * T.SITE_WIDTH / T.BIT_PITCH)
+    return f.finish(out_dir)
+
+
+if __name__ == "__main__":
+    print(build(sys.argv[1] if len(sys.argv) > 1 else "build/gds"))

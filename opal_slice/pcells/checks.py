@@ -1,0 +1,170 @@
+"""Parameter checks of the OpalSlice PCells.
+
+KLayout catches an exception raised inside a PCell and leaves an empty cell with an error text,
+so these checks are plain functions that the generators call before a variant is made (design
+review, finding 10). Each refusal names the kit rule it enforces.
+"""
+from opal_slice import tech
+
+MOS_TYPES = ("nmos", "pmos")
+TAP_KINDS = ("ntap1", "ptap1")
+STRAP_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
+
+
+class PCellParamError(ValueError):
+    """An illegal PCell parameter; the message names the rule."""
+
+
+def on_grid(name, value):
+    g = tech.grid()
+    if abs(round(value / g) * g - value) > 1e-6:
+        raise PCellParamError(f"{name} = {value} um is off the {g} um manufacturing grid (rule grid)")
+
+
+def at_least(name, value, rule_name, factor=1.0, add=0.0):
+    limit = round(factor * tech.rule(rule_name) + add, 4)
+    if value < limit - 1e-9:
+        raise PCellParamError(f"{name} = {value} um is under {limit} um (rule {rule_name})")
+
+
+def split_list(value):
+    """A PCell list parameter: a Python list or a comma-separated string."""
+    if isinstance(value, str):
+        return [v.strip() for v in value.split(",")] if value.strip() else []
+    return [str(v).strip() for v in value]
+
+
+def split_floats(name, value, count):
+    items = split_list(value)
+    if not items:
+        return [0.0] * count
+    if len(items) != count:
+        raise PCellParamError(f"{name} needs {count} values, got {len(items)}")
+    try:
+        return [float(v) if v else 0.0 for v in items]
+    except ValueError as exc:
+        raise PCellParamError(f"{name} holds a value that is not a number: {value!r}") from exc
+
+
+def contacts_across(w):
+    """How many contacts fit across a diffusion of width w (Cnt_a, Cnt_b, Cnt_c)."""
+    a, b, c = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
+    return int((w - 2 * c + b + 1e-9) // (a + b))
+
+
+def min_contacted_length(end):
+    """Least diffusion length of a contacted node: between two gates, or at a strip's end."""
+    a, c, f = tech.rule("Cnt_a"), tech.rule("Cnt_c"), tech.rule("Cnt_f")
+    return round(c + a + f, 4) if end else round(2 * f + a, 4)
+
+
+def check_mos_stack(p):
+    """p: dict with type, gates, terminals, w, l, node_lengths, ext_bottom, ext_top."""
+    if p["type"] not in MOS_TYPES:
+        raise PCellParamError(f"type {p['type']!r} is not one of {MOS_TYPES}")
+    gates = split_list(p["gates"])
+    if not gates or any(not g for g in gates):
+        raise PCellParamError("gates must name one net for each gate, none empty")
+    terminals = split_list(p["terminals"])
+    if len(terminals) != len(gates) + 1:
+        raise PCellParamError(f"terminals needs {len(gates) + 1} entries (one per diffusion node), "
+                              f"got {len(terminals)}")
+    if not terminals[0] or not terminals[-1]:
+        raise PCellParamError("both ends of a stack need a contacted terminal")
+    for name in ("w", "l"):
+        on_grid(name, p[name])
+    at_least("w", p["w"], "Act_a")
+    at_least("l", p["l"], "Gat_a")
+    if contacts_across(p["w"]) < 1:
+        raise PCellParamError(f"w = {p['w']} um holds no contact (rules Cnt_a, Cnt_c)")
+    lengths = split_floats("node_lengths", p.get("node_lengths", ""), len(terminals))
+    for i, (net, length) in enumerate(zip(terminals, lengths)):
+        if not length:
+            continue
+        on_grid(f"node_lengths[{i}]", length)
+        end = i in (0, len(terminals) - 1)
+        if net:
+            least = min_contacted_length(end)
+            if length < least - 1e-9:
+                rule_name = "Cnt_c, Cnt_a, Cnt_f" if end else "Cnt_a, Cnt_f"
+                raise PCellParamError(f"node_lengths[{i}] = {length} um is under {least} um for a "
+                                      f"contact (rules {rule_name})")
+        else:
+            at_least(f"node_lengths[{i}]", length, "Gat_b")
+    for key in ("ext_bottom", "ext_top"):
+        for i, ext in enumerate(split_floats(key, p.get(key, ""), len(gates))):
+            if ext:
+                on_grid(f"{key}[{i}]", ext)
+                at_least(f"{key}[{i}]", ext, "Gat_c")
+    return gates, terminals, lengths
+
+
+def check_tgate(p):
+    for name in ("w_n", "w_p", "l"):
+        on_grid(name, p[name])
+    at_least("w_n", p["w_n"], "Act_a")
+    at_least("w_p", p["w_p"], "Act_a")
+    at_least("l", p["l"], "Gat_a")
+    for name in ("w_n", "w_p"):
+        if contacts_across(p[name]) < 1:
+            raise PCellParamError(f"{name} = {p[name]} um holds no contact (rules Cnt_a, Cnt_c)")
+    if p["orientation"] not in ("vertical", "horizontal"):
+        raise PCellParamError(f"orientation {p['orientation']!r} is not vertical or horizontal")
+
+
+STRAP_CUT = {("Activ", "Metal1"): "Cnt", ("GatPoly", "Metal1"): "Cnt",
+             ("Metal1", "Metal2"): "V1", ("Metal2", "Metal3"): "Vn"}
+
+
+def strap_steps(p):
+    """The layer pairs that a strap from p['bottom'] to p['top'] crosses."""
+    bottom, top = p["bottom"], p["top"]
+    if bottom not in STRAP_LAYERS or top not in STRAP_LAYERS:
+        raise PCellParamError(f"strap layers must be among {STRAP_LAYERS}")
+    order = ["Metal1", "Metal2", "Metal3"]
+    if bottom in ("Activ", "GatPoly"):
+        if top not in order:
+            raise PCellParamError("a strap from Activ or GatPoly goes up to a metal")
+        steps = [(bottom, "Metal1")] + [(order[i], order[i + 1]) for i in range(order.index(top))]
+    else:
+        if top not in order or order.index(top) <= order.index(bottom):
+            raise PCellParamError(f"a strap goes up: {bottom} to {top} does not")
+        steps = [(order[i], order[i + 1]) for i in range(order.index(bottom), order.index(top))]
+    return steps
+
+
+def cut_rules(kind):
+    """Cut size and space of a cut kind: Cont, Via1 or Via2 and up."""
+    if kind == "Cnt":
+        return tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    if kind == "V1":
+        return tech.rule("V1_a"), tech.rule("V1_b")
+    return tech.rule("Vn_a"), tech.rule("Vn_b")
+
+
+def check_strap(p):
+    steps = strap_steps(p)
+    for name in ("width", "length"):
+        on_grid(name, p[name])
+    if int(p["cuts"]) < 1:
+        raise PCellParamError("cuts must be 1 or more")
+    for pair in steps:
+        kind = STRAP_CUT[pair]
+        size, space = cut_rules(kind)
+        need_len = int(p["cuts"]) * size + (int(p["cuts"]) - 1) * space
+        if p["width"] < size - 1e-9:
+            raise PCellParamError(f"width = {p['width']} um is under the {kind} cut "
+                                  f"({size} um, rule {kind}_a)")
+        if p["length"] < need_len - 1e-9:
+            raise PCellParamError(f"length = {p['length']} um does not hold {p['cuts']} {kind} cuts "
+                                  f"({need_len} um, rules {kind}_a, {kind}_b)")
+    return steps
+
+
+def check_tap_strip(p):
+    if p["kind"] not in TAP_KINDS:
+        raise PCellParamError(f"kind {p['kind']!r} is not one of {TAP_KINDS}")
+    on_grid("length", p["length"])
+    least = round(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"), 4)
+    if p["length"] < least - 1e-9:
+        raise PCellParamError(f"length = {p['length']} um holds no contact (rules Cnt_a, Cnt_c)")

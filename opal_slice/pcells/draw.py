@@ -1,0 +1,304 @@
+"""Drawing of the OpalSlice primitives on klayout.db, in um, with rule values read by name.
+
+Each draw_* function checks its parameters first (opal_slice.pcells.checks) and then draws into
+a klayout.db cell. The PCell declarations in opal_slice.pcells.library call the same functions,
+so a primitive drawn through the library and one drawn here are the same shapes.
+"""
+import klayout.db as db
+
+from opal_slice import tech
+from opal_slice.pcells import checks
+
+R = tech.rule
+
+
+def snap(v):
+    """Round a coordinate down to the manufacturing grid (5 nm)."""
+    g = tech.grid()
+    return round(int(round(v / g, 6)) * g, 4)
+
+
+class Canvas:
+    """Boxes in um on kit layers, by the kit's layer names."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def index(self, name):
+        lnum, dtype = tech.layer(name)
+        return self.layout.layer(lnum, dtype)
+
+    def box(self, name, x1, y1, x2, y2):
+        d = lambda v: int(round(v * 1000))
+        self.cell.shapes(self.index(name)).insert(
+            db.Box(d(min(x1, x2)), d(min(y1, y2)), d(max(x1, x2)), d(max(y1, y2))))
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.index(name)).insert(db.Text(text, int(round(x * 1000)),
+                                                          int(round(y * 1000))))
+
+
+# ------------------------------------------------------------------------------------------
+# mos_stack
+
+
+def stack_geometry(p):
+    """x of every node and gate of a stack, activ from x = 0, y from 0 to w.
+
+    Returns dict: gates [(x0, x1)], nodes [(x0, x1)], contacts {node index: contact centre x},
+    length (Activ length).
+    """
+    gates, terminals, lengths = checks.check_mos_stack(p)
+    n = len(gates)
+    node_len = []
+    for i, net in enumerate(terminals):
+        end = i in (0, n)
+        if lengths[i]:
+            node_len.append(lengths[i])
+        elif net:
+            node_len.append(checks.min_contacted_length(end))
+        else:
+            node_len.append(R("Gat_b"))
+    x, nodes, gate_x = 0.0, [], []
+    for i in range(n + 1):
+        nodes.append((snap(x), snap(x + node_len[i])))
+        x += node_len[i]
+        if i < n:
+            gate_x.append((snap(x), snap(x + p["l"])))
+            x += p["l"]
+    a, c = R("Cnt_a"), R("Cnt_c")
+    contacts = {}
+    for i, net in enumerate(terminals):
+        if not net:
+            continue
+        x0, x1 = nodes[i]
+        if i == 0:
+            cx = x0 + c + a / 2          # ends: contact at Cnt_c from the outer Activ edge
+        elif i == n:
+            cx = x1 - c - a / 2
+        else:
+            cx = (x0 + x1) / 2
+        contacts[i] = snap(cx - a / 2) + a / 2
+    return {"gates": gate_x, "nodes": nodes, "contacts": contacts, "length": snap(x),
+            "gate_nets": gates, "terminals": terminals}
+
+
+def contact_rows(w):
+    """y of the bottom edge of each contact across a diffusion of width w (centred on grid)."""
+    a, b = R("Cnt_a"), R("Cnt_b")
+    n = checks.contacts_across(w)
+    total = n * a + (n - 1) * b
+    spare = w - total
+    if n > 1:
+        # spread the contacts so that the outer ones keep Cnt_c and the rest share the space
+        step = snap((w - 2 * R("Cnt_c") - a) / (n - 1))
+        y0 = snap((w - (a + (n - 1) * step)) / 2)
+        return [snap(y0 + k * step) for k in range(n)]
+    return [snap(spare / 2)]
+
+
+def draw_mos_stack(layout, cell, p):
+    geo = stack_geometry(p)
+    cv = Canvas(layout, cell)
+    w = p["w"]
+    cv.box("Activ", 0, 0, geo["length"], w)
+    ext_b = checks.split_floats("ext_bottom", p.get("ext_bottom", ""), len(geo["gates"]))
+    ext_t = checks.split_floats("ext_top", p.get("ext_top", ""), len(geo["gates"]))
+    for (x0, x1), eb, et in zip(geo["gates"], ext_b, ext_t):
+        cv.box("GatPoly", x0, -(eb or R("Gat_c")), x1, w + (et or R("Gat_c")))
+    a, m1c1 = R("Cnt_a"), R("M1_c1")
+    rows = contact_rows(w)
+    for i, cx in geo["contacts"].items():
+        for y0 in rows:
+            cv.box("Cont", cx - a / 2, y0, cx + a / 2, y0 + a)
+        # Metal1 over the column: Cont width across, M1_c1 end cap along it
+        cv.box("Metal1", cx - a / 2, rows[0] - m1c1, cx + a / 2, rows[-1] + a + m1c1)
+    if p["type"] == "pmos":
+        e = R("pSD_c")
+        cv.box("pSD", -e, -e, geo["length"] + e, w + e)
+        e = R("NW_c")
+        cv.box("NWell", -e, -e, geo["length"] + e, w + e)
+    return geo
+
+
+# ------------------------------------------------------------------------------------------
+# strap: a Cont / Via1 / Via2 stack
+
+
+def _enclosure(pair_layer, kind):
+    """(all-round, end-cap) enclosure of a cut kind by a layer, by rule name."""
+    table = {
+        ("Activ", "Cnt"): ("Cnt_c", "Cnt_c"),
+        ("GatPoly", "Cnt"): ("Cnt_d", "Cnt_d"),
+        ("Metal1", "Cnt"): ("M1_c", "M1_c1"),
+        ("Metal1", "V1"): ("V1_c", "V1_c1"),
+        ("Metal2", "V1"): ("Mn_c", "Mn_c1"),
+        ("Metal2", "Vn"): ("Mn_c", "Mn_c1"),
+        ("Metal3", "Vn"): ("Mn_c", "Mn_c1"),
+    }
+    side, cap = table[(pair_layer, kind)]
+    return R(side), R(cap)
+
+
+CUT_LAYER = {"Cnt": "Cont", "V1": "Via1", "Vn": "Via2"}
+MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "GatPoly": "Gat_e",
+            "Activ": "Act_d"}
+
+
+def _horizontal(layer_name):
+    if layer_name in ("Activ", "GatPoly"):
+        return True
+    return tech.routing(layer_name, "direction") == "HORIZONTAL"
+
+
+def draw_strap(layout, cell, p):
+    """Cuts in a row along x, centred on (0, 0); every layer's pad encloses them by rule and
+    meets its minimum area by growing along its routing direction."""
+    steps = checks.check_strap(p)
+    cv = Canvas(layout, cell)
+    n = int(p["cuts"])
+    pads = {}
+    for bottom, top in steps:
+        kind = checks.STRAP_CUT[(bottom, top)]
+        size, space = checks.cut_rules(kind)
+        row = n * size + (n - 1) * space
+        x0 = snap(-row / 2)
+        for k in range(n):
+            xa = x0 + k * (size + space)
+            cv.box(CUT_LAYER[kind], xa, -size / 2, xa + size, size / 2)
+        for lay in (bottom, top):
+            side, cap = _enclosure(lay, kind)
+            horiz = _horizontal(lay)
+            ex = cap if horiz else side
+            ey = side if horiz else cap
+            box = [x0 - ex, -size / 2 - ey, x0 + row + ex, size / 2 + ey]
+            old = pads.get(lay)
+            if old:
+                box = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]),
+                       max(old[3], box[3])]
+            pads[lay] = box
+    for lay, (x0, y0, x1, y1) in pads.items():
+        x0, x1 = min(x0, -p["length"] / 2), max(x1, p["length"] / 2)
+        y0, y1 = min(y0, -p["width"] / 2), max(y1, p["width"] / 2)
+        area_rule = MIN_AREA.get(lay)
+        if area_rule and p.get("alone", True):
+            need = R(area_rule)
+            if (x1 - x0) * (y1 - y0) < need:
+                if _horizontal(lay):
+                    grow = (need / (y1 - y0) - (x1 - x0)) / 2
+                    x0, x1 = x0 - grow, x1 + grow
+                else:
+                    grow = (need / (x1 - x0) - (y1 - y0)) / 2
+                    y0, y1 = y0 - grow, y1 + grow
+        # round outwards so that enclosures and areas never shrink
+        x0r, y0r = -_ceil_grid(-x0), -_ceil_grid(-y0)
+        x1r, y1r = _ceil_grid(x1), _ceil_grid(y1)
+        cv.box(lay, x0r, y0r, x1r, y1r)
+        pads[lay] = (x0r, y0r, x1r, y1r)
+    return pads
+
+
+def _ceil_grid(v):
+    g = tech.grid()
+    k = -(-round(v / g, 6) // 1)
+    return round(k * g, 4)
+
+
+# ------------------------------------------------------------------------------------------
+# tap_strip
+
+
+def tap_contacts(length, pitch=0.0, offset=0.0):
+    """x of the contact centres along a strip of the given length."""
+    a, b, c = R("Cnt_a"), R("Cnt_b"), R("Cnt_c")
+    pitch = pitch or (a + b)
+    if pitch < a + b - 1e-9:
+        raise checks.PCellParamError(f"pitch = {pitch} um is under Cnt_a + Cnt_b (rules Cnt_a, Cnt_b)")
+    first = offset or (c + a / 2)
+    xs, x = [], first
+    while x + a / 2 + c <= length + 1e-9:
+        if x - a / 2 >= c - 1e-9:
+            xs.append(snap(x - a / 2) + a / 2)
+        x += pitch
+    if not xs:
+        raise checks.PCellParamError(f"length = {length} um holds no contact (rules Cnt_a, Cnt_c)")
+    return xs
+
+
+def draw_tap_strip(layout, cell, p):
+    """An Activ strip from x = 0 to length, centred on y = 0, with contacts and Metal1."""
+    checks.check_tap_strip(p)
+    cv = Canvas(layout, cell)
+    a = R("Cnt_a")
+    h = a + 2 * R("Cnt_c")
+    length = p["length"]
+    cv.box("Activ", 0, -h / 2, length, h / 2)
+    xs = tap_contacts(length, p.get("pitch", 0.0), p.get("offset", 0.0))
+    for x in xs:
+        cv.box("Cont", x - a / 2, -a / 2, x + a / 2, a / 2)
+    cap = R("M1_c1")
+    cv.box("Metal1", xs[0] - a / 2 - cap, -a / 2, xs[-1] + a / 2 + cap, a / 2)
+    if p["kind"] == "ptap1":
+        e = R("pSD_c1")
+        cv.box("pSD", -e, -h / 2 - e, length + e, h / 2 + e)
+    else:
+        e = R("NW_e")
+        cv.box("NWell", -e, -h / 2 - e, length + e, h / 2 + e)
+    return xs
+
+
+# ------------------------------------------------------------------------------------------
+# tgate
+
+
+def draw_tgate(layout, cell, p):
+    """An nmos (bottom) and a pmos (top) in parallel: left and right source/drain columns joined
+    by Metal1 straps; each gate brought out to a poly contact beyond its own Activ."""
+    checks.check_tgate(p)
+    target = cell
+    if p["orientation"] == "horizontal":
+        target = layout.create_cell(cell.name + "$v")
+    cv = Canvas(layout, target)
+    l, wn, wp = p["l"], p["w_n"], p["w_p"]
+    sep = snap(R("NW_c") + R("NW_d"))      # nmos Activ to NWell, NWell to pmos Activ
+    end = checks.min_contacted_length(True)
+    length = snap(2 * end + l)
+    yp = snap(wn + sep)
+    a, c, m1c1 = R("Cnt_a"), R("Cnt_c"), R("M1_c1")
+    xl, xr = c + a / 2, length - c - a / 2
+    for y0, w in ((0.0, wn), (yp, wp)):
+        cv.box("Activ", 0, y0, length, y0 + w)
+        rows = contact_rows(w)
+        for cx in (xl, xr):
+            for r in rows:
+                cv.box("Cont", cx - a / 2, y0 + r, cx + a / 2, y0 + r + a)
+    rn, rp = contact_rows(wn), contact_rows(wp)
+    for cx in (xl, xr):  # the two straps that make it a transmission gate
+        cv.box("Metal1", cx - a / 2, rn[0] - m1c1, cx + a / 2, yp + rp[-1] + a + m1c1)
+    # gates: poly over each Activ with a contact pad beyond its outer edge
+    gx0, gx1 = end, end + l
+    d, e_cnt = R("Cnt_d"), R("Cnt_e")
+    pad = a + 2 * d
+    drop = snap(e_cnt + R("M1_b") / 2 + a / 2)      # keeps the gate's Metal1 off the straps
+    gc = gx0 + l / 2
+    yc_n = -(drop + a / 2)
+    yc_p = yp + wp + drop + a / 2
+    # the nmos poly runs from its pad up across its Activ by Gat_c; the pmos one likewise down
+    cv.box("GatPoly", gx0, yc_n, gx1, wn + R("Gat_c"))
+    cv.box("GatPoly", gx0, yp - R("Gat_c"), gx1, yc_p)
+    m1_len = _ceil_grid(max(a + 2 * m1c1, R("M1_d") / a) / 2) * 2
+    for yc in (yc_n, yc_p):
+        cv.box("GatPoly", gc - pad / 2, yc - pad / 2, gc + pad / 2, yc + pad / 2)
+        cv.box("Cont", gc - a / 2, yc - a / 2, gc + a / 2, yc + a / 2)
+        cv.box("Metal1", gc - m1_len / 2, yc - a / 2, gc + m1_len / 2, yc + a / 2)
+    e = R("pSD_c")
+    cv.box("pSD", -e, yp - e, length + e, yp + wp + e)
+    e = R("NW_c")
+    cv.box("NWell", -e, yp - e, length + e, yp + wp + e)
+    if target is not cell:
+        trans = db.Trans(db.Trans.R90, 0, 0)
+        for li in layout.layer_indexes():
+            for s in target.shapes(li).each():
+                cell.shapes(li).insert(s.polygon.transformed(trans))
+        layout.delete_cell(target.cell_index())
+    return {"length": length, "pmos_y": yp, "gate_x": (gx0, gx1)}

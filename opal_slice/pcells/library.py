@@ -1,0 +1,166 @@
+"""The KLayout PCell library OpalSlice: mos_stack, tgate, strap and tap_strip.
+
+Register it with opal_slice.pcells.library.register(); in the KLayout editor the macro
+klayout/pymacros/opal_slice.lym does that at start-up (README, 'PCells in the editor').
+Generators make variants through make_variant(), which checks the parameters first and refuses
+a variant that comes out empty or with shapes on the layout's error layer (design review,
+finding 10): KLayout itself would only draw an error text and go on.
+"""
+import klayout.db as db
+
+from opal_slice.pcells import checks, draw
+
+LIB_NAME = "OpalSlice"
+
+
+class PCellBuildError(RuntimeError):
+    """A variant that KLayout built empty or with an error text."""
+
+
+class MosStack(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("type", self.TypeString, "Device (nmos, pmos)", default="nmos",
+                   choices=[["nmos", "nmos"], ["pmos", "pmos"]])
+        self.param("gates", self.TypeString, "Gate nets, left to right", default="A,B")
+        self.param("terminals", self.TypeString,
+                   "Diffusion nets, left to right (empty: shared, no contact)", default="Y,,VSS")
+        self.param("w", self.TypeDouble, "Width (um)", default=0.74)
+        self.param("l", self.TypeDouble, "Length (um)", default=0.13)
+        self.param("node_lengths", self.TypeString, "Diffusion lengths (um; empty: least)",
+                   default="")
+        self.param("ext_bottom", self.TypeString, "Poly below Activ per gate (um)", default="")
+        self.param("ext_top", self.TypeString, "Poly above Activ per gate (um)", default="")
+
+    def display_text_impl(self):
+        return f"mos_stack({self.type} {self.gates} w={self.w} l={self.l})"
+
+    def produce_impl(self):
+        draw.draw_mos_stack(self.layout, self.cell, params_of(self, MOS_PARAMS))
+
+
+class TGate(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("w_n", self.TypeDouble, "nmos width (um)", default=0.74)
+        self.param("w_p", self.TypeDouble, "pmos width (um)", default=1.0)
+        self.param("l", self.TypeDouble, "Length (um)", default=0.13)
+        self.param("orientation", self.TypeString, "Gate orientation", default="vertical",
+                   choices=[["vertical", "vertical"], ["horizontal", "horizontal"]])
+
+    def display_text_impl(self):
+        return f"tgate(w_n={self.w_n} w_p={self.w_p} l={self.l})"
+
+    def produce_impl(self):
+        draw.draw_tgate(self.layout, self.cell, params_of(self, TGATE_PARAMS))
+
+
+class Strap(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("bottom", self.TypeString, "From layer", default="Metal1")
+        self.param("top", self.TypeString, "To layer", default="Metal2")
+        self.param("width", self.TypeDouble, "Landing width, y (um)", default=0.19)
+        self.param("length", self.TypeDouble, "Landing length, x (um)", default=0.19)
+        self.param("cuts", self.TypeInt, "Cuts in the row", default=1)
+        self.param("alone", self.TypeBoolean,
+                   "Pads meet their minimum area (off: a wire of the cell continues them)",
+                   default=True)
+
+    def display_text_impl(self):
+        return f"strap({self.bottom}-{self.top} x{self.cuts})"
+
+    def produce_impl(self):
+        draw.draw_strap(self.layout, self.cell, params_of(self, STRAP_PARAMS))
+
+
+class TapStrip(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "Tie (ntap1, ptap1)", default="ptap1",
+                   choices=[["ptap1", "ptap1"], ["ntap1", "ntap1"]])
+        self.param("length", self.TypeDouble, "Length (um)", default=3.84)
+        self.param("pitch", self.TypeDouble, "Contact pitch (um; 0: least)", default=0.0)
+        self.param("offset", self.TypeDouble, "First contact centre (um; 0: least)", default=0.0)
+
+    def display_text_impl(self):
+        return f"tap_strip({self.kind} {self.length})"
+
+    def produce_impl(self):
+        draw.draw_tap_strip(self.layout, self.cell, params_of(self, TAP_PARAMS))
+
+
+MOS_PARAMS = ("type", "gates", "terminals", "w", "l", "node_lengths", "ext_bottom", "ext_top")
+TGATE_PARAMS = ("w_n", "w_p", "l", "orientation")
+STRAP_PARAMS = ("bottom", "top", "width", "length", "cuts", "alone")
+TAP_PARAMS = ("kind", "length", "pitch", "offset")
+
+DECLARATIONS = {"mos_stack": (MosStack, MOS_PARAMS, checks.check_mos_stack),
+                "tgate": (TGate, TGATE_PARAMS, checks.check_tgate),
+                "strap": (Strap, STRAP_PARAMS, checks.check_strap),
+                "tap_strip": (TapStrip, TAP_PARAMS, checks.check_tap_strip)}
+
+
+def params_of(decl, names):
+    return {n: getattr(decl, n) for n in names}
+
+
+class OpalSliceLib(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "opal-slice primitives for IHP SG13G2"
+        for name, (cls, _, _) in DECLARATIONS.items():
+            self.layout().register_pcell(name, cls())
+        self.register(LIB_NAME)
+
+
+_LIB = None
+
+
+def register():
+    """Register the library once per process; returns it."""
+    global _LIB
+    if _LIB is None:
+        existing = db.Library.library_by_name(LIB_NAME)
+        _LIB = existing if existing is not None else OpalSliceLib()
+    return _LIB
+
+
+def normalise(name, params):
+    """Parameters as the PCell takes them: lists joined with commas, defaults filled in."""
+    if name not in DECLARATIONS:
+        raise checks.PCellParamError(f"no PCell {name} in {LIB_NAME}")
+    cls, names, _ = DECLARATIONS[name]
+    unknown = set(params) - set(names)
+    if unknown:
+        raise checks.PCellParamError(f"{name} has no parameter {sorted(unknown)}")
+    decl = cls()
+    out = {}
+    for decl_param in decl.get_parameters():
+        value = params.get(decl_param.name, decl_param.default)
+        if isinstance(value, (list, tuple)):
+            value = ",".join(str(v) for v in value)
+        out[decl_param.name] = value
+    return out
+
+
+def make_variant(layout, name, **params):
+    """Check the parameters, make the PCell variant in layout, and refuse a broken one."""
+    full = normalise(name, params)
+    DECLARATIONS[name][2](dict(full))     # plain check first: names the rule
+    register()
+    cell = layout.create_cell(name, LIB_NAME, full)
+    if cell is None:
+        raise PCellBuildError(f"{LIB_NAME}.{name} could not be made")
+    verify_variant(layout, cell, name)
+    return cell
+
+
+def verify_variant(layout, cell, name="variant"):
+    """A variant is broken when it is empty or holds any shape on the error layer."""
+    err = layout.error_layer()
+    if not cell.shapes(err).is_empty():
+        texts = [s.text_string for s in cell.shapes(err).each() if s.is_text()]
+        raise PCellBuildError(f"{name}: KLayout left an error in the variant: {texts}")
+    if cell.bbox().empty():
+        raise PCellBuildError(f"{name}: the variant is empty")

@@ -1,0 +1,72 @@
+"""The slice template: every number that the generators, the LEF writer, the placer, the docs and
+the tests share. docs/slice-template.md states each number with the rule or the run behind it.
+
+Rule values and routing pitches are read from the kit (opal_slice.tech); the numbers written
+here are the template's own choices, each checked against the kit's rules by tests/test_template.py.
+"""
+from opal_slice import tech
+
+# --- grid -------------------------------------------------------------------------------
+M2_PITCH = tech.routing("Metal2", "pitch")      # vertical data tracks
+M1_PITCH = tech.routing("Metal1", "pitch")      # horizontal tracks; slice height is counted in them
+M3_PITCH = tech.routing("Metal3", "pitch")      # control lines
+BIT_TRACKS = 8                                  # a bit pitch is 8 Metal2 tracks
+SLICE_TRACKS = 10                               # a slice is 10 Metal1 tracks high
+
+BIT_PITCH = round(BIT_TRACKS * M2_PITCH, 3)     # 3.84 um
+SLICE_HEIGHT = round(SLICE_TRACKS * M1_PITCH, 3)  # 4.20 um
+
+SITE_NAME = "opal_slice"
+SITE_WIDTH = M2_PITCH                           # one Metal2 track: tap columns need not be a bit pitch
+SITE_HEIGHT = SLICE_HEIGHT
+
+# --- rails and wells (y in um from the cell's bottom edge) ---------------------------------
+RAIL_WIDTH = 0.44                               # Metal1 rails centred on y = 0 and y = SLICE_HEIGHT
+NWELL_Y = 2.10                                  # NWell from here to beyond the VDD edge, full width
+PSD_Y = 2.10                                    # pSD of the PMOS half starts here (NMOS half: no pSD)
+
+
+def tap_strip_height():
+    """Activ height of the tap strips under the rails: one contact with its Activ enclosure."""
+    return round(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"), 3)
+
+
+# pSD of the PMOS half ends short of the VDD tie's N+ Activ by pSD.d1.
+PSD_TOP = round(SLICE_HEIGHT - tap_strip_height() / 2 - tech.rule("pSD_d1"), 3)   # 4.02
+
+# Diffusion bands of the logic devices, fixed for every central cell.
+# NMOS gates keep pSD.j from the VSS tie's pSD (which encloses the tie by pSD.c1).
+NMOS_Y0 = round(tap_strip_height() / 2 + tech.rule("pSD_c1") + tech.rule("pSD_j"), 3)  # 0.48
+NMOS_Y1 = round(NMOS_Y0 + 0.74, 3)              # W = 0.74 at most
+PMOS_Y0, PMOS_Y1 = 2.69, 3.69                   # W = 1.00 at most; pSD.i holds to PSD_TOP
+
+# --- pins --------------------------------------------------------------------------------
+# Data pins on Metal2 at x = 0.48 i, i = 1..7 inside a bit pitch; x = 0 is the router's.
+DATA_TRACKS = tuple(round(i * M2_PITCH, 3) for i in range(1, BIT_TRACKS))
+
+# Metal3 control tracks by role: track j at y = 0.42 j, j = 1..9 inside a slice; the boundary
+# tracks y = 0 and y = SLICE_HEIGHT are shared with the next slice and stay free.
+CONTROL_TRACK = {
+    "Q": 1,     # divider row: quotient bit that picks add or subtract
+    "S0": 2,    # one-hot selects of the dynamic muxes (2:1 uses S0, S1; 4:1 uses S0..S3)
+    "S1": 3,
+    "S": 4,     # static 2:1 select
+    "TE_B": 5,  # three-state enable, active low
+    "S2": 6,
+    "S3": 7,
+    "CK": 8,    # n-type dynamic clock
+    "CKB": 9,   # p-type dynamic clock
+}
+
+
+def control_y(role, flipped=False):
+    """y of a role's Metal3 track in a slice (flipped: in a slice mirrored about its middle)."""
+    if role not in CONTROL_TRACK:
+        raise KeyError(f"no Metal3 track for control role {role}")
+    y = round(CONTROL_TRACK[role] * M3_PITCH, 3)
+    return round(SLICE_HEIGHT - y, 3) if flipped else y
+
+
+def width_of(bits):
+    """Cell width for a cell k bit pitches wide."""
+    return round(bits * BIT_PITCH, 3)
