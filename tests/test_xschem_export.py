@@ -122,7 +122,7 @@ def test_garbled_first_card_refused():
     ".subckt opal_mux2_1 A0 A1 S Y VDD\n.ends\n",                # a pin short
     ".subckt sg13g2_mux2_1 A0 A1 S Y VDD VSS\n.ends\n",          # another cell
     "** sch_path: xschem/opal_mux2_1.sch\n\n",                   # comments only
-])
+], ids=["pins_swapped", "pin_short", "other_cell", "comments_only"])
 def test_wrong_first_cards_refused(tmp_path, text):
     netlist = tmp_path / "opal_mux2_1.spice"
     netlist.write_text(text)

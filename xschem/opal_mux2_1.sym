@@ -29,5 +29,5 @@ T {S} -55 32.5 0 0 0.2 0.2 {}
 T {Y} 55 -7.5 0 1 0.2 0.2 {}
 T {VDD} 5 -57.5 0 0 0.2 0.2 {}
 T {VSS} 5 42.5 0 0 0.2 0.2 {}
-T {@symname} -45 -90 0 0 0.2 0.2 {}
+T {@symname} 10 -80 0 0 0.2 0.2 {}
 T {@name} 15 65 0 0 0.2 0.2 {}

@@ -17,5 +17,5 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {VDD} -12.5 -57.5 0 0 0.2 0.2 {}
 T {VSS} -12.5 42.5 0 0 0.2 0.2 {}
-T {@symname} -35 -90 0 0 0.2 0.2 {}
+T {@symname} 10 -80 0 0 0.2 0.2 {}
 T {@name} 25 65 0 0 0.2 0.2 {}

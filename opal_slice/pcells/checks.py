@@ -52,10 +52,22 @@ def contacts_across(w):
     return int((w - 2 * c + b + 1e-9) // (a + b))
 
 
-def min_contacted_length(end):
+def dogbone(w):
+    """A device too narrow for a contact gets its contacts on widened Activ pads (dog bones)."""
+    return contacts_across(w) < 1
+
+
+def contact_to_gate(w):
+    """Least space from a diffusion contact to a gate: Cnt_f; with dog-bone pads, the pad
+    (Cnt_c around the contact) also keeps Gat_d from the gate's poly."""
+    f = tech.rule("Cnt_f")
+    return round(max(f, tech.rule("Cnt_c") + tech.rule("Gat_d")), 4) if dogbone(w) else f
+
+
+def min_contacted_length(end, w=1.0):
     """Least diffusion length of a contacted node: between two gates, or at a strip's end."""
-    a, c, f = tech.rule("Cnt_a"), tech.rule("Cnt_c"), tech.rule("Cnt_f")
-    return round(c + a + f, 4) if end else round(2 * f + a, 4)
+    a, c, g = tech.rule("Cnt_a"), tech.rule("Cnt_c"), contact_to_gate(w)
+    return round(c + a + g, 4) if end else round(2 * g + a, 4)
 
 
 def check_mos_stack(p):
@@ -75,8 +87,6 @@ def check_mos_stack(p):
         on_grid(name, p[name])
     at_least("w", p["w"], "Act_a")
     at_least("l", p["l"], "Gat_a")
-    if contacts_across(p["w"]) < 1:
-        raise PCellParamError(f"w = {p['w']} um holds no contact (rules Cnt_a, Cnt_c)")
     lengths = split_floats("node_lengths", p.get("node_lengths", ""), len(terminals))
     for i, (net, length) in enumerate(zip(terminals, lengths)):
         if not length:
@@ -84,9 +94,11 @@ def check_mos_stack(p):
         on_grid(f"node_lengths[{i}]", length)
         end = i in (0, len(terminals) - 1)
         if net:
-            least = min_contacted_length(end)
+            least = min_contacted_length(end, p["w"])
             if length < least - 1e-9:
                 rule_name = "Cnt_c, Cnt_a, Cnt_f" if end else "Cnt_a, Cnt_f"
+                if dogbone(p["w"]):
+                    rule_name += ", Gat_d (dog-bone pads)"
                 raise PCellParamError(f"node_lengths[{i}] = {length} um is under {least} um for a "
                                       f"contact (rules {rule_name})")
         else:
@@ -168,3 +180,21 @@ def check_tap_strip(p):
     least = round(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"), 4)
     if p["length"] < least - 1e-9:
         raise PCellParamError(f"length = {p['length']} um holds no contact (rules Cnt_a, Cnt_c)")
+    # A strip that holds one contact can still be under a minimum area: its Activ (Act_d), its
+    # Metal1 (M1_d, which may run the strip's length) and a ptap1's pSD (pSD_k). The length is
+    # the cell's pitch, so such a strip is refused, not grown past its ends.
+    height, e = least, tech.rule("pSD_c1")      # the Activ is Cnt_a + 2 Cnt_c high
+    needs = [(tech.rule("Act_d") / height, "the Activ", "Act_d"),
+             (tech.rule("M1_d") / tech.rule("Cnt_a"), "the Metal1", "M1_d")]
+    if p["kind"] == "ptap1":
+        needs.append((tech.rule("pSD_k") / (height + 2 * e) - 2 * e, "the pSD", "pSD_k"))
+    for need, what, rule_name in needs:
+        need = _ceil_grid(need)
+        if p["length"] < need - 1e-9:
+            raise PCellParamError(f"length = {p['length']} um is under {need} um: {what} is "
+                                  f"under {tech.rule(rule_name)} um2 (rule {rule_name})")
+
+
+def _ceil_grid(v):
+    g = tech.grid()
+    return round(-(-round(v / g, 6) // 1) * g, 4)

@@ -56,7 +56,7 @@ def stack_geometry(p):
         if lengths[i]:
             node_len.append(lengths[i])
         elif net:
-            node_len.append(checks.min_contacted_length(end))
+            node_len.append(checks.min_contacted_length(end, p["w"]))
         else:
             node_len.append(R("Gat_b"))
     x, nodes, gate_x = 0.0, [], []
@@ -97,6 +97,28 @@ def contact_rows(w):
     return [snap(spare / 2)]
 
 
+def grow_to_area(lo, hi, across, area):
+    """Ends of a box of width across, grown evenly along its length (outwards onto the grid)
+    until it meets the minimum area; unchanged when it already does."""
+    short = area / across - (hi - lo)
+    if short <= 1e-9:
+        return lo, hi
+    return -_ceil_grid(-(lo - short / 2)), _ceil_grid(hi + short / 2)
+
+
+def poly_ends(w, l, ext_bottom, ext_top):
+    """Poly beyond the Activ below and above one gate. An end left empty is Gat_c, grown as
+    needed for the gate's poly to meet Gat_e alone (w = 0.30, l = 0.13 is under it at Gat_c);
+    an end that is given stays as given, for the cell's poly continues it."""
+    free = [not ext_bottom, not ext_top]
+    eb, et = ext_bottom or R("Gat_c"), ext_top or R("Gat_c")
+    short = R("Gat_e") / l - (w + eb + et)
+    if short > 1e-9 and any(free):
+        grow = _ceil_grid(short / sum(free))
+        eb, et = eb + grow * free[0], et + grow * free[1]
+    return round(eb, 4), round(et, 4)
+
+
 def draw_mos_stack(layout, cell, p):
     geo = stack_geometry(p)
     cv = Canvas(layout, cell)
@@ -105,19 +127,31 @@ def draw_mos_stack(layout, cell, p):
     ext_b = checks.split_floats("ext_bottom", p.get("ext_bottom", ""), len(geo["gates"]))
     ext_t = checks.split_floats("ext_top", p.get("ext_top", ""), len(geo["gates"]))
     for (x0, x1), eb, et in zip(geo["gates"], ext_b, ext_t):
-        cv.box("GatPoly", x0, -(eb or R("Gat_c")), x1, w + (et or R("Gat_c")))
-    a, m1c1 = R("Cnt_a"), R("M1_c1")
-    rows = contact_rows(w)
+        eb, et = poly_ends(w, p["l"], eb, et)
+        cv.box("GatPoly", x0, -eb, x1, w + et)
+    a, c, m1c1 = R("Cnt_a"), R("Cnt_c"), R("M1_c1")
+    bone = checks.dogbone(w)
+    # a dog bone centres one contact on the channel and widens the Activ around it by Cnt_c
+    rows = [snap(w / 2 - a / 2)] if bone else contact_rows(w)
+    lo, hi = 0.0, w
     for i, cx in geo["contacts"].items():
         for y0 in rows:
             cv.box("Cont", cx - a / 2, y0, cx + a / 2, y0 + a)
-        # Metal1 over the column: Cont width across, M1_c1 end cap along it
-        cv.box("Metal1", cx - a / 2, rows[0] - m1c1, cx + a / 2, rows[-1] + a + m1c1)
+        if bone:
+            x0 = max(0.0, cx - a / 2 - c)
+            x1 = min(geo["length"], cx + a / 2 + c)
+            lo, hi = rows[0] - c, rows[0] + a + c
+            cv.box("Activ", x0, lo, x1, hi)
+        # Metal1 over the column: Cont width across, M1_c1 end cap along it, and long enough
+        # for M1_d on a narrow device (one contact: 0.16 x 0.26 um is under it)
+        y0, y1 = grow_to_area(rows[0] - m1c1, rows[-1] + a + m1c1, a, R("M1_d"))
+        cv.box("Metal1", cx - a / 2, y0, cx + a / 2, y1)
     if p["type"] == "pmos":
-        e = R("pSD_c")
-        cv.box("pSD", -e, -e, geo["length"] + e, w + e)
+        # pSD: pSD_c around the Activ, and pSD_i beyond the gates where they cross its edges
+        e, ei = R("pSD_c"), max(R("pSD_c"), R("pSD_i"))
+        cv.box("pSD", -e, min(-ei, lo - e), geo["length"] + e, max(w + ei, hi + e))
         e = R("NW_c")
-        cv.box("NWell", -e, -e, geo["length"] + e, w + e)
+        cv.box("NWell", -e, lo - e, geo["length"] + e, hi + e)
     return geo
 
 
@@ -237,7 +271,11 @@ def draw_tap_strip(layout, cell, p):
     for x in xs:
         cv.box("Cont", x - a / 2, -a / 2, x + a / 2, a / 2)
     cap = R("M1_c1")
-    cv.box("Metal1", xs[0] - a / 2 - cap, -a / 2, xs[-1] + a / 2 + cap, a / 2)
+    # a short strip (one contact) grows its Metal1 along the strip, not past its ends, to meet
+    # M1_d (check_tap_strip refuses a strip too short for that)
+    x0, x1 = grow_to_area(xs[0] - a / 2 - cap, xs[-1] + a / 2 + cap, a, R("M1_d"))
+    shift = max(0.0, -x0) - max(0.0, x1 - length)
+    cv.box("Metal1", x0 + shift, -a / 2, x1 + shift, a / 2)
     if p["kind"] == "ptap1":
         e = R("pSD_c1")
         cv.box("pSD", -e, -h / 2 - e, length + e, h / 2 + e)
@@ -291,8 +329,8 @@ def draw_tgate(layout, cell, p):
         cv.box("GatPoly", gc - pad / 2, yc - pad / 2, gc + pad / 2, yc + pad / 2)
         cv.box("Cont", gc - a / 2, yc - a / 2, gc + a / 2, yc + a / 2)
         cv.box("Metal1", gc - m1_len / 2, yc - a / 2, gc + m1_len / 2, yc + a / 2)
-    e = R("pSD_c")
-    cv.box("pSD", -e, yp - e, length + e, yp + wp + e)
+    e, ei = R("pSD_c"), max(R("pSD_c"), R("pSD_i"))   # pSD_i: beyond the gate's ends
+    cv.box("pSD", -e, yp - ei, length + e, yp + wp + ei)
     e = R("NW_c")
     cv.box("NWell", -e, yp - e, length + e, yp + wp + e)
     if target is not cell:

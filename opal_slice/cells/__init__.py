@@ -1,0 +1,1 @@
+"""Cell generators (one module per cell) and the cell table."""

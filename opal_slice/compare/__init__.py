@@ -1,0 +1,1 @@
+"""Comparisons of opal-slice cells with the kit's own standard cells."""

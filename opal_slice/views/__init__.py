@@ -1,0 +1,1 @@
+"""Views made from the drawn cells: xschem netlists, LEF."""

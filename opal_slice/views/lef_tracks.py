@@ -1,0 +1,96 @@
+"""Pins of a cell LEF on the slice template's tracks (design review, finding 2).
+
+    python3 -m opal_slice.views.lef_tracks lef/CELL.lef ...
+
+Metal2 pins must be centred on x = 0.48 i (i = 1..7 within each bit pitch) and be one
+Metal2 width wide; Metal3 pins must be centred on the track of their role (pin name) and run the
+full cell width. Rails are Metal1 and not judged here. Exits non-zero on any pin off its track,
+and on a LEF it cannot read.
+"""
+import sys
+
+from opal_slice import tech, template as T
+
+EPS = 1e-6
+
+
+class LefReadError(RuntimeError):
+    pass
+
+
+def pin_rects(text):
+    """(macro, size_x, [(pin, layer, x1, y1, x2, y2)]) of the first MACRO in a LEF text."""
+    macro, size_x, pins, pin, layer = None, None, [], None, None
+    for n, raw in enumerate(text.splitlines(), 1):
+        words = raw.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "MACRO" and len(words) > 1:
+            macro = words[1]
+        elif words[0] == "SIZE":
+            try:
+                size_x = float(words[1])
+            except (IndexError, ValueError) as exc:
+                raise LefReadError(f"line {n}: SIZE not understood: {raw.strip()}") from exc
+        elif words[0] == "PIN" and len(words) > 1:
+            pin = words[1]
+        elif words[0] == "END" and pin and words[1:2] == [pin]:
+            pin = None
+        elif words[0] == "OBS":
+            pin = None
+        elif words[0] == "LAYER" and pin:
+            layer = words[1]
+        elif words[0] == "RECT" and pin:
+            try:
+                x1, y1, x2, y2 = (float(v) for v in words[1:5])
+            except ValueError as exc:
+                raise LefReadError(f"line {n}: RECT not understood: {raw.strip()}") from exc
+            pins.append((pin, layer, x1, y1, x2, y2))
+    if macro is None or size_x is None:
+        raise LefReadError("no MACRO with a SIZE")
+    return macro, size_x, pins
+
+
+def problems(text):
+    macro, size_x, pins = pin_rects(text)
+    out = []
+    width = tech.rule("Mn_a")
+    tracks = [round(k * T.BIT_PITCH + x, 3) for k in range(int(round(size_x / T.BIT_PITCH)) + 1)
+              for x in T.DATA_TRACKS]
+    for pin, layer, x1, y1, x2, y2 in pins:
+        if layer == "Metal2":
+            xc = (x1 + x2) / 2
+            if not any(abs(xc - t) < EPS for t in tracks):
+                out.append(f"{macro} {pin}: Metal2 pin centred at x = {xc:.3f}, not on a track")
+            if abs((x2 - x1) - width) > EPS:
+                out.append(f"{macro} {pin}: Metal2 pin {x2 - x1:.3f} um wide, not {width}")
+        elif layer == "Metal3":
+            try:
+                want = T.control_y(pin)
+            except KeyError:
+                out.append(f"{macro} {pin}: Metal3 pin of no control role")
+                continue
+            if abs((y1 + y2) / 2 - want) > EPS:
+                out.append(f"{macro} {pin}: Metal3 pin at y = {(y1 + y2) / 2:.3f}, its track is {want}")
+            if abs(x1) > EPS or abs(x2 - size_x) > EPS:
+                out.append(f"{macro} {pin}: Metal3 pin does not run the full cell width")
+    return out
+
+
+def main(paths):
+    bad = 0
+    for path in paths:
+        try:
+            found = problems(open(path).read())
+        except (OSError, LefReadError) as exc:
+            print(f"lef_tracks: {path}: {exc}", file=sys.stderr)
+            bad += 1
+            continue
+        for p in found:
+            print(f"lef_tracks: {path}: {p}", file=sys.stderr)
+        bad += len(found)
+    return 1 if bad or not paths else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,64 @@
+# opal-slice
+
+Pitch-matched datapath cells for IHP SG13G2: multiplexers, bus drivers, race-free dynamic
+multiplexers and a divider row, drawn by our own generators in Python on klayout.db. Every cell
+is one or more bit pitches wide (8 Metal2 tracks, 3.84 um) and one or more slices high
+(10 Metal1 tracks, 4.20 um), with data pins on the router's Metal2 tracks and select and enable
+lines on fixed Metal3 tracks, so that a row of one function shares its controls by abutment.
+The slice template is in docs/slice-template.md; the plan and specification are the project's
+architecture document.
+
+Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
+tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0) and opal_tap (the slice end), with
+their xschem schematics and LEF views. What is not met yet is listed, row by row with its
+reason, in [signoff/pending](signoff/pending).
+
+## Set-up and use
+
+Two commands do all the set-up a fresh machine needs:
+
+    make         # the main job: builds every cell and view into build/, runs signoff, writes reports
+    make test    # the same up to signoff, with pytest before it and the report checks after it
+
+`make` installs the Python packages it imports (klayout, pytest) when they are missing. It
+needs these tools on PATH, as the project's machines have them: KLayout, xschem, Magic, Netgen,
+ngspice and `signoff`, and the kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). CI runs
+`.ci/run`, which installs the apt and pip packages the project uses and calls `make test` with
+an empty HOME.
+
+Other targets: `make gds`, `make netlists`, `make lef`, `make signoff`, `make reports`,
+`make pending` (prints the open items), `make check-ties` (the kit's latch-up rules on each cell
+alone), and `make views`, a developer's step that copies built LEF views and reports into the
+committed folders lef/ and docs/ (CI never runs it, so signoff's rebuilt check catches a stale
+committed view).
+
+## Sign-off
+
+`signoff` is a tool this project needs: it judges what the project builds (DRC and LVS in the
+kit's decks, extraction, LEF, abutment, originality, and later the models and the routed block)
+against signoff/opal.toml, which includes the locked specification signoff/opal.limits.toml.
+Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off. Until every
+row of signoff/pending is met the verdict is `SIGNOFF OPEN`: all that fails is on that list.
+
+## PCells in the KLayout editor
+
+Start KLayout with the kit's and this repository's macro folders on KLAYOUT_PATH; the macro
+klayout/pymacros/opal_slice.py registers the library OpalSlice beside the kit's SG13_dev:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -e
+
+From Python, `from opal_slice.pcells import make_variant` checks the parameters against the
+kit's rules first (a refusal names the rule, such as Act_a) and refuses a variant that KLayout
+leaves empty or with an error text.
+
+## Repository
+
+    opal_slice/   tech.py (kit rules and layers by name), template.py (slice template),
+                  pcells/ (OpalSlice), cells/ (one generator per cell, cell table),
+                  views/ (xschem export, LEF writer), compare/ (kit comparison), wellties.py
+    xschem/       one .sch and .sym per cell: the source of truth for LVS
+    benches/      ngspice decks
+    lef/ docs/    committed views and reports (generated files say so in their first lines)
+    signoff/      opal.toml, opal.limits.toml (locked copy), pending
+    tests/        pytest; tests/cases (inputs written here), tests/faults (planted faults)
+    klayout/      the KLayout macro that registers OpalSlice

@@ -1,0 +1,62 @@
+# The slice template
+
+Every number that generators, the LEF writer, the placer, docs and tests share lives in
+opal_slice/template.py. Rule values are read from the kit by name (opal_slice/tech.py: the
+rule-value JSON of the kit's PCells, the KLayout layer properties, the technology LEF); the
+numbers below that are not rules are the template's own choices, each with the rule or run
+behind it. A change is a library-wide revision and is recorded here with its reason.
+
+## Grid, site and rails
+
+| quantity | value | rule or run behind it |
+|---|---|---|
+| Metal2 pitch, vertical | 0.48 um | technology LEF, LAYER Metal2 PITCH (read at run time) |
+| Metal1 and Metal3 pitch, horizontal | 0.42 um | technology LEF, PITCH of Metal1 and Metal3 |
+| bit pitch | 8 Metal2 tracks = 3.84 um | opal_mux2_1 fits in one bit pitch (run 1 below) |
+| slice height | 10 Metal1 tracks = 4.20 um | opal_mux2_1 fits in one slice (run 1 below) |
+| site | `opal_slice`, 0.48 x 4.20, CLASS CORE, SYMMETRY X Y | one Metal2 track wide, so tap columns need not be a bit pitch (lef/opal_site.lef) |
+| VSS rail | Metal1, centred on y = 0, 0.44 um wide (half inside the cell) | holds the tie's contact row with room; flipped rows share it |
+| VDD rail | Metal1, centred on y = 4.20, 0.44 um wide | as VSS |
+| ties | tap_strip ptap1 under VSS, ntap1 under VDD, the full cell width, contacts at x = 0.24 + 0.48 k | Activ height Cnt_a + 2 Cnt_c = 0.30 um; the cell's wells are tied inside it (design review, finding 1); LU.a and LU.b hold for each cell alone (`make check-ties`) |
+| NWell | y = 2.10 to 4.59 (ntap Activ top + NW_e), x from -NW_e to the width + NW_e | NW.c (0.31) around PMOS Activ, NW.d (0.31) to NMOS Activ, NW.e (0.24) around the ntap |
+| pSD, PMOS half | y = 2.10 to 4.02, the full width | 4.02 = ntap Activ bottom - pSD_d1 (0.03); pSD.i (0.30) around every PFET gate; pSD.j (0.30) from NFET gates |
+| pSD of the VSS tie | ptap Activ + pSD_c1 (0.03) | pSD.c1 |
+| NMOS Activ band | y = 0.48 to 1.22 (W up to 0.74 um) | 0.48 = tie pSD top (0.18) + pSD_j (0.30) |
+| PMOS Activ band | y = 2.69 to 3.69 (W up to 1.00 um) | pSD.i to 4.02 above; Cnt_e (0.14) to the channel's poly contacts below |
+
+## Pins and control tracks
+
+Data pins are Metal2 rectangles on x = 0.48 i, i = 1..7, inside the cell; the boundary track
+x = 0 belongs to no cell (design review, finding 2). Control lines are Metal3 pins that run the
+full cell width on the track of their role, so that abutting any two cells joins only lines of
+the same role. A slice has 9 Metal3 tracks inside it; the boundary tracks y = 0 and y = 4.20 stay
+free. In a flipped slice a role's track is mirrored: y = 4.20 - 0.42 j.
+
+| role | Metal3 track j | y in an unflipped slice (um) | used by |
+|---|---|---|---|
+| Q | 1 | 0.42 | opal_addsub_1 (divider row) |
+| S0 | 2 | 0.84 | dynamic muxes |
+| S1 | 3 | 1.26 | dynamic muxes |
+| S | 4 | 1.68 | opal_mux2_1, opal_mux2i_1 |
+| TE_B | 5 | 2.10 | opal_einvn_1, opal_ebufn_4 |
+| S2 | 6 | 2.52 | 4:1 dynamic muxes |
+| S3 | 7 | 2.94 | 4:1 dynamic muxes |
+| CK | 8 | 3.36 | n-type dynamic muxes |
+| CKB | 9 | 3.78 | p-type dynamic muxes |
+
+The 4:1 dynamic muxes take one-hot selects S0..S3, one series device each, and the 2:1 dynamic
+muxes S0 and S1; the static 2:1 cells decode S themselves.
+
+## The first cells
+
+| cell | size (bit pitches x slices) | area (um2) | Metal2 tracks used | run |
+|---|---|---|---|---|
+| opal_mux2_1 | 1 x 1 | 16.128 | 2 (A0), 3 (S drop, y 1.68 to 2.45), 4 (inner node y_b), 5 (S drop below y 1.83, A1 above y 2.30), 7 (Y); tracks 1 and 6 free | run 1 |
+| opal_tap | 0.25 x 1 (2 sites, 0.96 um) | 4.032 | none: track 1 (x = 0.48) is left for the block's Metal1-to-Metal4 via stack on each rail | run 1 |
+
+opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of its area
+(docs/comparison.md). Its delay, energy and leakage come with the characteriser.
+
+Run 1: `signoff run signoff/opal.toml` (drc, lvs, pex, lef, original and abutment pass for both
+cells; areas are its figures CELL.area_um2), on the commit that adds this file, on a machine with
+8 cores.
