@@ -19,6 +19,7 @@ SIGNOFF_CONFIG := signoff/opal.toml
 REPORT := build/signoff/opal/report.json
 
 .PHONY: all deps cells gds netlists lef build check-ties signoff reports test pytest pending \
+        select-paths \
         views clean
 .DELETE_ON_ERROR:
 
@@ -63,6 +64,13 @@ signoff: build
 
 reports: $(REPORT)
 	$(PYTHON) -m opal_slice.compare.area --report $(REPORT) --out build/reports/comparison.md
+
+# second review, case 4: the two select paths behind each output edge of opal_mux2_1
+select-paths: build
+	signoff extract $(SIGNOFF_CONFIG) opal_mux2_1
+	@mkdir -p build/cases/select_paths
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cases/select_paths/
+	cd build/cases/select_paths && ngspice -b $(CURDIR)/benches/select_paths.sp | grep '^tpd'
 
 pending:
 	@echo "--- signoff/pending: what is not met yet ---"

@@ -1,9 +1,10 @@
 * opal_mux2_1: the two select paths behind each output edge (second review, case 4)
 * Y rises when S rises with A0=0 A1=1, and when S falls with A0=1 A1=0; likewise for Y falling.
-* Typical corner, 0.1 ns input ramp, 10 fF load, 50% points; run from the repository root with
-* the extracted netlist: ngspice -b benches/select_paths.sp (after `signoff extract`).
+* Typical corner, 0.1 ns input ramp, 10 fF load, 50% points, on the extracted netlist:
+* `make select-paths` runs it (after `signoff extract`) in build/cases/select_paths with the
+* kit's .spiceinit; tests/test_select_paths.py runs it again on the schematic's netlist.
 .lib cornerMOSlv.lib mos_tt
-.include build/extracted/opal_mux2_1.spice
+.include ../../extracted/opal_mux2_1.spice
 .param vdd=1.2
 .temp 25
 vdd vdd 0 {vdd}

@@ -56,9 +56,11 @@ Y rises                108.5                       143.2
 Y falls                152.4                       120.7
 =====================  ==========================  ==========================
 
-Run: ``ngspice -b benches/select_paths.sp`` (the extracted opal_mux2_1 from
-``signoff extract signoff/opal.toml opal_mux2_1``, mos_tt, 1.2 V, 25 C, 0.1 ns ramp, 10 fF),
-on the commit that adds this file, one thread on an 8-core machine.
+Run: ``make select-paths`` (benches/select_paths.sp in ngspice on the opal_mux2_1 netlist that
+``signoff extract signoff/opal.toml opal_mux2_1`` writes; mos_tt, 1.2 V, 25 C, 0.1 ns ramp,
+10 fF), at commit 6963035, one ngspice thread on an 8-core machine. A second simulation on the
+schematic's netlist (tests/test_select_paths.py) gives 109.4, 148.5, 161.1 and 123.2 ps, within
+6% and in the same order.
 
 Fix: signoff/opal.toml adds the rows mux2_arc_sigma_sf_rise, mux2_arc_sigma_sf_fall,
 mux2i_arc_sigma_sf_rise and mux2i_arc_sigma_sf_fall (S falling, each sigma/mean <= 0.05 over

@@ -57,6 +57,6 @@ muxes S0 and S1; the static 2:1 cells decode S themselves.
 opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of its area
 (docs/comparison.md). Its delay, energy and leakage come with the characteriser.
 
-Run 1: `signoff run signoff/opal.toml` (drc, lvs, pex, lef, original and abutment pass for both
-cells; areas are its figures CELL.area_um2), on the commit that adds this file, on a machine with
-8 cores.
+Run 1: `signoff run signoff/opal.toml` inside `bash .ci/run` (drc, lvs, pex, lef, original and
+abutment pass for both cells; areas are its figures CELL.area_um2), at commit 6963035, pinned to
+2 cores of an 8-core machine (docs/budget.md).
