@@ -62,6 +62,9 @@ cells build: gds netlists lef
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 
+$(REPORT):
+	@echo "no signoff report at $(REPORT): run 'make signoff' first"; exit 1
+
 reports: $(REPORT)
 	$(PYTHON) -m opal_slice.compare.area --report $(REPORT) --out build/reports/comparison.md
 
