@@ -31,7 +31,7 @@ build/.deps: pyproject.toml
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	@for t in xschem klayout magic netgen ngspice signoff; do \
-	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, What it needs)"; exit 1; }; done
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Set-up and use)"; exit 1; }; done
 	@touch $@
 
 # --- cells -------------------------------------------------------------------------------

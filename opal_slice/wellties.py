@@ -16,7 +16,7 @@ import subprocess
 import sys
 
 from opal_slice import tech
-from opal_slice.pcells.drc_report import DrcReportError, read_report
+from opal_slice.drc_report import DrcReportError, read_report
 
 RULES = ("LU.a", "LU.b")
 

@@ -21,7 +21,8 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))  # plain `pytest` finds the package as `python3 -m pytest` does
 
 from opal_slice import tech, template  # noqa: E402
-from opal_slice.pcells import (PCellBuildError, PCellParamError, checks, drc_report,  # noqa: E402
+from opal_slice import drc_report  # noqa: E402
+from opal_slice.pcells import (PCellBuildError, PCellParamError, checks,  # noqa: E402
                                library, make_variant, verify_variant)
 from opal_slice.pcells.draw import Canvas  # noqa: E402
 

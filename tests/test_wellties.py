@@ -1,7 +1,7 @@
 """The own check that each cell ties its wells alone (opal_slice/wellties.py): what it does when
 it cannot run. Its catch of a cell without its ptap strip is the fault mux2_no_ptap_ties."""
 from opal_slice import wellties
-from opal_slice.pcells.drc_report import DrcReportError
+from opal_slice.drc_report import DrcReportError
 
 import pytest
 

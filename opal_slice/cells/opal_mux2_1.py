@@ -66,6 +66,9 @@ def build(out_dir):
     p_lo, p_hi = yp + rp[0] - cap, yp + rp[-1] + a + cap
     n_mid, p_mid = round((n_lo + n_hi) / 2, 3), round((p_lo + p_hi) / 2, 3)
     pad = half + cap                                             # half a poly contact's Metal1
+    m2_half = tech.rule("Mn_a") / 2                              # half a Metal2 wire
+    v1_m1 = tech.rule("V1_a") / 2 + tech.rule("V1_c1")          # Metal1 beyond a Via1's centre
+    v1_m2 = tech.rule("V1_a") / 2 + tech.rule("Mn_c1")          # Metal2 end beyond a Via1's centre
 
     # s_b link in poly: NMOS g3 piece up, across to g4, PMOS g4 piece down
     cv.box("GatPoly", g3 - L / 2, SB_LINK[0], g4 + L / 2, SB_LINK[1])
@@ -89,26 +92,27 @@ def build(out_dir):
     cv.box("Metal1", g1 - pad, ROW_U - half, g3 + pad, ROW_U + half)
     f.via("Metal1", "Metal2", x_sa, ROW_U)
     f.via("Metal2", "Metal3", x_sa, y_s)
-    cv.box("Metal2", x_sa - 0.1, y_s, x_sa + 0.1, ROW_U)
-    cv.box("Metal1", g4 - pad, ROW_L - half, x_sb + 0.145, ROW_L + half)
+    cv.box("Metal2", x_sa - m2_half, y_s, x_sa + m2_half, ROW_U)
+    cv.box("Metal1", g4 - pad, ROW_L - half, x_sb + v1_m1, ROW_L + half)
     f.via("Metal1", "Metal2", x_sb, ROW_L)
     f.via("Metal2", "Metal3", x_sb, y_s)
-    cv.box("Metal2", x_sb - 0.1, 1.0, x_sb + 0.1, y_s)       # long enough for Mn_d
+    cv.box("Metal2", x_sb - m2_half, 1.0, x_sb + m2_half, y_s)       # long enough for Mn_d
     f.control_pin("S")
 
     # A0 and A1: poly contact to a Metal2 pin
-    cv.box("Metal1", x_a0 - 0.145, Y_A0 - half, g2 + pad, Y_A0 + half)
+    cv.box("Metal1", x_a0 - v1_m1, Y_A0 - half, g2 + pad, Y_A0 + half)
     f.via("Metal1", "Metal2", x_a0, Y_A0)
     f.data_pin("A0", 2, 0.60, 3.60)
-    cv.box("Metal1", x_sb - 0.145, ROW_U - half, g5 + pad + 0.02, ROW_U + half)
+    # 20 nm past g5's contact: the run meets M1_d
+    cv.box("Metal1", x_sb - v1_m1, ROW_U - half, g5 + pad + 0.02, ROW_U + half)
     f.via("Metal1", "Metal2", x_sb, ROW_U)
     f.data_pin("A1", 5, 2.305, 3.60)
 
     # y_b: both drains (c2) to Metal2 on track 4, then Metal1 to g6
     for y in (n_mid, p_mid, Y_YB):
         f.via("Metal1", "Metal2", x_yb, y)
-    cv.box("Metal2", x_yb - 0.1, n_mid - 0.145, x_yb + 0.1, p_mid + 0.145)
-    cv.box("Metal1", x_yb - 0.145, Y_YB - half, g6 + pad, Y_YB + half)
+    cv.box("Metal2", x_yb - m2_half, n_mid - v1_m2, x_yb + m2_half, p_mid + v1_m2)
+    cv.box("Metal1", x_yb - v1_m1, Y_YB - half, g6 + pad, Y_YB + half)
 
     # Y: both drains (c4) to the Metal2 pin on track 7
     for y in (n_mid, p_mid):

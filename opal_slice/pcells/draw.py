@@ -216,14 +216,11 @@ def draw_strap(layout, cell, p):
         y0, y1 = min(y0, -p["width"] / 2), max(y1, p["width"] / 2)
         area_rule = MIN_AREA.get(lay)
         if area_rule and p.get("alone", True):
-            need = R(area_rule)
-            if (x1 - x0) * (y1 - y0) < need:
-                if _horizontal(lay):
-                    grow = (need / (y1 - y0) - (x1 - x0)) / 2
-                    x0, x1 = x0 - grow, x1 + grow
-                else:
-                    grow = (need / (x1 - x0) - (y1 - y0)) / 2
-                    y0, y1 = y0 - grow, y1 + grow
+            # grow along the layer's routing direction
+            if _horizontal(lay):
+                x0, x1 = grow_to_area(x0, x1, y1 - y0, R(area_rule))
+            else:
+                y0, y1 = grow_to_area(y0, y1, x1 - x0, R(area_rule))
         # round outwards so that enclosures and areas never shrink
         x0r, y0r = -_ceil_grid(-x0), -_ceil_grid(-y0)
         x1r, y1r = _ceil_grid(x1), _ceil_grid(y1)
