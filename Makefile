@@ -12,15 +12,20 @@ OPAL_JOBS ?= $(shell nproc)
 export OPAL_JOBS
 
 CELLS := opal_mux2_1 opal_tap
+LOGIC_CELLS := opal_mux2_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS   := $(CELLS:%=build/gds/%.gds)
 NETS  := $(CELLS:%=build/xschem/%.spice)
 LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/opal_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS  := $(CORNERS:%=build/lib/opal_%.lib)
+LIB_TYP := build/lib/opal_typ_1p20V_25C.lib
+VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 SIGNOFF_CONFIG := signoff/opal.toml
 REPORT := build/signoff/opal/report.json
 
-.PHONY: all deps cells gds netlists lef build check-ties signoff reports test pytest pending \
-        select-paths \
-        views clean
+.PHONY: all deps cells gds netlists lef extracted char verilog build check-ties signoff reports \
+        test pytest pending select-paths views clean
 .DELETE_ON_ERROR:
 
 all: build signoff reports pending
@@ -30,7 +35,8 @@ build/.deps: pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
-	@for t in xschem klayout magic netgen ngspice signoff; do \
+	$(PYTHON) -c "import liberty.parser" 2>/dev/null || $(PYTHON) -m pip install -q liberty-parser
+	@for t in xschem klayout magic netgen ngspice iverilog signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Set-up and use)"; exit 1; }; done
 	@touch $@
 
@@ -52,10 +58,31 @@ build/lef/%.lef: build/lef/opal_site.lef ;
 check-ties: $(GDS)
 	$(PYTHON) -m opal_slice.wellties $(GDS)
 
+# --- models: extraction, characterisation, Verilog ------------------------------------------
+# signoff extract writes the netlist that signoff's own checks simulate: the characteriser
+# simulates the very same one.
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice | build/.deps
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+CHAR_SRC := $(wildcard opal_slice/char/*.py) opal_slice/logic.py opal_slice/libread.py \
+            opal_slice/cells/table.py signoff/opal.limits.toml
+
+# one run makes both corners, so that the pool shares the cores among all of their arcs
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR_SRC)
+	$(PYTHON) -m opal_slice.char --out build/lib $(CELLS)
+
+build/verilog/%.v: $(LIB_TYP) opal_slice/views/verilog.py opal_slice/views/units.py \
+                   opal_slice/cells/table.py opal_slice/logic.py opal_slice/libread.py
+	$(PYTHON) -m opal_slice.views.verilog --lib $(LIB_TYP) --out build/verilog $*
+
 gds: $(GDS)
 netlists: $(NETS)
 lef: $(LEFS)
-cells build: gds netlists lef
+extracted: $(EXTRACTED)
+char: $(LIBS)
+verilog: $(VERILOG)
+cells: gds netlists lef
+build: cells extracted char verilog
 
 # --- sign-off and reports ----------------------------------------------------------------
 # signoff empties build/signoff/opal/ on every run: everything after it reads this run's report.
@@ -67,6 +94,8 @@ $(REPORT):
 
 reports: $(REPORT)
 	$(PYTHON) -m opal_slice.compare.area --report $(REPORT) --out build/reports/comparison.md
+	$(PYTHON) -m opal_slice.views.datasheet --report $(REPORT) --lib-dir build/lib \
+	  --gds-dir build/gds --out build/datasheets $(LOGIC_CELLS)
 
 # second review, case 4: the two select paths behind each output edge of opal_mux2_1
 select-paths: build
@@ -84,13 +113,18 @@ pytest: build
 
 test: build pytest check-ties signoff reports
 	$(PYTHON) -m pytest -q tests/after_signoff
-	@test -z "$$(git status --porcelain lef docs doc)" || \
-	  { git status --porcelain lef docs doc; echo "the build changed committed files"; exit 1; }
+	@test -z "$$(git status --porcelain lef lib verilog datasheets docs doc)" || \
+	  { git status --porcelain lef lib verilog datasheets docs doc; \
+	    echo "the build changed committed files"; exit 1; }
 	@$(MAKE) --no-print-directory pending
 
 # --- developer's steps -------------------------------------------------------------------
 views: build reports
+	mkdir -p lib verilog datasheets
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.md datasheets/
 	cp build/reports/comparison.md docs/comparison.md
 
 clean:

@@ -1,1 +1,1 @@
-"""Views made from the drawn cells: xschem netlists, LEF."""
+"""Views of the cells: xschem netlists, LEF, Verilog models, datasheets."""

@@ -1,0 +1,1 @@
+"""The characteriser: ngspice runs on extracted netlists, written as Liberty."""
