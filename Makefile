@@ -93,7 +93,8 @@ $(REPORT):
 	@echo "no signoff report at $(REPORT): run 'make signoff' first"; exit 1
 
 reports: $(REPORT)
-	$(PYTHON) -m opal_slice.compare.area --report $(REPORT) --out build/reports/comparison.md
+	$(PYTHON) -m opal_slice.compare.report --report $(REPORT) --lib build/lib \
+	  --out build/reports/comparison.md
 	$(PYTHON) -m opal_slice.views.datasheet --report $(REPORT) --lib-dir build/lib \
 	  --gds-dir build/gds --out build/datasheets $(LOGIC_CELLS)
 

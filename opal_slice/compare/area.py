@@ -83,6 +83,13 @@ def render(areas, sizes, commit, cores):
         "Our area is signoff's figure CELL.area_um2 (the drawn cell boundary); the kit's is the",
         "SIZE of its cell in the kit's LEF. Delay, energy and leakage come with the characteriser.",
         "",
+    ]
+    return "\n".join(lines + table(areas, sizes)) + "\n"
+
+
+def table(areas, sizes):
+    """The area table's lines, one row for each built cell and kit cell it is compared with."""
+    lines = [
         "| cell | width (um) | height (um) | area (um2) | kit cell | kit area (um2) | ours / kit |",
         "|---|---|---|---|---|---|---|",
     ]
@@ -97,7 +104,7 @@ def render(areas, sizes, commit, cores):
             lines.append(f"| {name} | {width:.2f} | {area / width:.2f} | {area:.3f}"
                          f" | {kit_name} ({kw:.2f} x {kh:.2f}) | {kit_area:.3f}"
                          f" | {area / kit_area:.3f} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main(argv=None):

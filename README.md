@@ -10,8 +10,9 @@ architecture document.
 
 Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
 tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0) and opal_tap (the slice end), with
-their xschem schematics and LEF views. What is not met yet is listed, row by row with its
-reason, in [signoff/pending](signoff/pending).
+their xschem schematics, LEF views, Liberty at the typical and slow corners from the project's
+own characteriser (docs/characterisation.md), Verilog models and a datasheet. What is not met
+yet is listed, row by row with its reason, in [signoff/pending](signoff/pending).
 
 ## Set-up and use
 
@@ -20,17 +21,20 @@ Two commands do all the set-up a fresh machine needs:
     make         # the main job: builds every cell and view into build/, runs signoff, writes reports
     make test    # the same up to signoff, with pytest before it and the report checks after it
 
-`make` installs the Python packages it imports (klayout, pytest) when they are missing. It
-needs these tools on PATH, as the project's machines have them: KLayout, xschem, Magic, Netgen,
-ngspice and `signoff`, and the kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). CI runs
+`make` installs the Python packages it imports (klayout, pytest, liberty-parser) when they are
+missing. It needs these tools on PATH, as the project's machines have them: KLayout, xschem,
+Magic, Netgen, ngspice, Icarus Verilog and `signoff`, and the kit ihp-sg13g2 under `$PDK_ROOT`
+(default /opt/pdk). CI runs
 `.ci/run`, which installs the apt and pip packages the project uses and calls `make test` with
 an empty HOME.
 
-Other targets: `make gds`, `make netlists`, `make lef`, `make signoff`, `make reports`,
+Other targets: `make gds`, `make netlists`, `make lef`, `make extracted` (`signoff extract`),
+`make char` (Liberty, about 30 s a run of 49 grid points), `make verilog`, `make signoff`,
+`make reports` (comparison and datasheets, after signoff),
 `make pending` (prints the open items), `make check-ties` (the kit's latch-up rules on each cell
-alone), and `make views`, a developer's step that copies built LEF views and reports into the
-committed folders lef/ and docs/ (CI never runs it, so signoff's rebuilt check catches a stale
-committed view).
+alone), and `make views`, a developer's step that copies built LEF, Liberty and Verilog views, datasheets and
+reports into the committed folders lef/, lib/, verilog/, datasheets/ and docs/ (CI never runs
+it, so signoff's rebuilt check and the report test catch a stale committed view).
 
 ## Sign-off
 
@@ -55,10 +59,13 @@ leaves empty or with an error text.
 
     opal_slice/   tech.py (kit rules and layers by name), template.py (slice template),
                   pcells/ (OpalSlice), cells/ (one generator per cell, cell table),
-                  views/ (xschem export, LEF writer), compare/ (kit comparison), wellties.py
+                  char/ (characteriser), logic.py (cell functions), libread.py (Liberty reader),
+                  views/ (xschem export, LEF, Verilog, datasheets), compare/ (kit comparison),
+                  wellties.py
     xschem/       one .sch and .sym per cell: the source of truth for LVS
     benches/      ngspice decks
-    lef/ docs/    committed views and reports (generated files say so in their first lines)
+    lef/ lib/ verilog/ datasheets/ docs/
+                  committed views and reports (generated files say so in their first lines)
     signoff/      opal.toml, opal.limits.toml (locked copy), pending
     tests/        pytest; tests/cases (inputs written here), tests/faults (planted faults)
     klayout/      the KLayout macro that registers OpalSlice
