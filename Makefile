@@ -1,6 +1,4 @@
-# opal-slice: `make` is the main job, `make test` the tests. Both install what is missing.
-# Generators write only under build/; `make views` (a developer's step, never CI's) copies the
-# built LEF views into lef/, which signoff's [[rebuilt]] compares with freshly built ones.
+# opal-slice: `make` is the main job, `make test` the tests.
 
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -30,6 +28,7 @@ REPORT := build/signoff/opal/report.json
 
 all: build signoff reports pending
 
+# `make` and `make test` install the Python packages when missing; the tools must be on PATH
 deps: build/.deps
 build/.deps: pyproject.toml
 	@mkdir -p build
@@ -114,19 +113,21 @@ pytest: build
 
 test: build pytest check-ties signoff reports
 	$(PYTHON) -m pytest -q tests/after_signoff
-	@test -z "$$(git status --porcelain lef lib verilog datasheets docs doc)" || \
-	  { git status --porcelain lef lib verilog datasheets docs doc; \
+	@test -z "$$(git status --porcelain lef lib verilog datasheets doc)" || \
+	  { git status --porcelain lef lib verilog datasheets doc; \
 	    echo "the build changed committed files"; exit 1; }
 	@$(MAKE) --no-print-directory pending
 
 # --- developer's steps -------------------------------------------------------------------
+# Generators write only under build/. views copies into the committed folders, whose lef/,
+# lib/ and verilog/ signoff's [[rebuilt]] compares with fresh builds. CI never runs it.
 views: build reports
 	mkdir -p lib verilog datasheets
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/*.md datasheets/
-	cp build/reports/comparison.md docs/comparison.md
+	cp build/reports/comparison.md doc/comparison.md
 
 clean:
 	rm -rf build

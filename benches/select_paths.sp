@@ -1,14 +1,13 @@
 * opal_mux2_1: the two select paths behind each output edge (second review, case 4)
-* Y rises when S rises with A0=0 A1=1, and when S falls with A0=1 A1=0; likewise for Y falling.
-* Typical corner, 0.1 ns input ramp, 10 fF load, 50% points, on the extracted netlist:
-* `make select-paths` runs it (after `signoff extract`) in build/cases/select_paths with the
-* kit's .spiceinit; tests/test_select_paths.py runs it again on the schematic's netlist.
 .lib cornerMOSlv.lib mos_tt
+* the extracted netlist, from build/cases/select_paths where `make select-paths` runs the deck;
+* tests/test_select_paths.py puts the schematic's netlist in its place
 .include ../../extracted/opal_mux2_1.spice
 .param vdd=1.2
 .temp 25
 vdd vdd 0 {vdd}
-* four copies, one per path: (S edge, A0, A1)
+* four copies, one per path: (S edge, A0, A1). Y rises when S rises with A0=0 A1=1 and when
+* S falls with A0=1 A1=0; for Y falling the inputs swap.
 x_sr_r a0r a1r sr yr1 vdd 0 opal_mux2_1
 x_sf_r a0f a1f sf yr2 vdd 0 opal_mux2_1
 x_sr_f a1r a0r sr yf1 vdd 0 opal_mux2_1

@@ -1,9 +1,4 @@
-"""Violations per rule in a KLayout DRC report database (.lyrdb), as the kit's deck writes it.
-
-The kit's run_drc.py says pass or fail by its exit code; its merge step skips a partial report
-it cannot parse and goes on. A test that wants zero violations therefore reads the report
-itself: a missing, unreadable or malformed report raises DrcReportError, never reads as zero.
-"""
+"""Violations per rule in a KLayout DRC report database (.lyrdb), as the kit's deck writes it."""
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
@@ -19,7 +14,12 @@ def _rule_name(text):
 
 
 def read_report(path):
-    """(rules the report declares, Counter of violations per rule) of a .lyrdb file."""
+    """(rules the report declares, Counter of violations per rule) of a .lyrdb file.
+
+    The kit's run_drc.py says pass or fail by its exit code, and its merge step skips a partial
+    report it cannot parse and goes on. So a test that wants zero violations reads the report
+    here, where a missing, unreadable or malformed report raises DrcReportError and never reads
+    as zero."""
     path = Path(path)
     if not path.is_file():
         raise DrcReportError(f"DRC report missing: {path}")

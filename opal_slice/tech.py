@@ -1,10 +1,4 @@
-"""Process facts read from the kit under PDK_ROOT at run time, never retyped.
-
-Rule values come from the rule-value JSON that the kit's own PCells read (keyed by rule name,
-such as Cnt_a or M1_b); layer numbers come from the kit's KLayout layer properties, by the kit's
-layer names (Activ, GatPoly, Cont, Metal1, ...). A file or a rule that cannot be found is an
-error that names it, never a default.
-"""
+"""Process facts read from the kit under PDK_ROOT at run time, never retyped."""
 import json
 import os
 import xml.etree.ElementTree as ET
@@ -14,7 +8,7 @@ KIT = "ihp-sg13g2"
 
 
 class TechError(RuntimeError):
-    """A kit file or a rule the code needs is missing."""
+    """A kit file or a rule the code needs is missing: an error that names it, never a default."""
 
 
 def pdk_root():
@@ -31,11 +25,13 @@ def kit_dir(kit=KIT):
     return path
 
 
+# rule values by rule name (Cnt_a, M1_b): the rule-value JSON that the kit's own PCells read
 def rule_file(kit=KIT):
     return os.path.join(kit_dir(kit), "libs.tech", "klayout", "python", "sg13g2_pycell_lib",
                         "sg13g2_tech.json")
 
 
+# layer numbers by the kit's layer names (Activ, GatPoly, Metal1): its KLayout layer properties
 def layer_file(kit=KIT):
     return os.path.join(kit_dir(kit), "libs.tech", "klayout", "tech", "sg13g2.lyp")
 

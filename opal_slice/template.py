@@ -1,10 +1,9 @@
-"""The slice template: every number that the generators, the LEF writer, the placer, the docs and
-the tests share. docs/slice-template.md states each number with the rule or the run behind it.
-
-Rule values and routing pitches are read from the kit (opal_slice.tech); the numbers written
-here are the template's own choices, each checked against the kit's rules by tests/test_template.py.
-"""
+"""The slice template: every number that generators, views, docs and tests share."""
 from opal_slice import tech
+
+# Rule values and routing pitches are read from the kit. The numbers written here are the
+# template's own choices; the slice template document gives each with the rule or the run
+# behind it, and tests/test_template.py checks them against the kit's rules.
 
 # --- grid -------------------------------------------------------------------------------
 M2_PITCH = tech.routing("Metal2", "pitch")      # vertical data tracks

@@ -1,15 +1,4 @@
-"""Each cell ties its own wells: the kit's latch-up rules on every cell alone.
-
-    python3 -m opal_slice.wellties build/gds/CELL.gds ... [--run-dir build/wellties]
-
-The slice template puts a ptap1 strip under VSS and an ntap1 strip under VDD in every cell, so
-that LU.a and LU.b hold for each cell with no neighbour (architecture section 3). signoff judges
-a cell placed between taps, and its lvs leaves a cell's own ties out, so this own check runs
-the kit's DRC deck on each cell alone and judges its latch-up rules LU.a (in the deck's extra
-rules) and LU.b (in its latch-up table); every other rule is signoff's drc. Density rules, which
-are chip-level, are left out of this run. It fails on a latch-up violation, and when the deck or
-its report is missing or does not declare both rules.
-"""
+"""Each cell ties its own wells: the kit's latch-up rules on every cell alone."""
 import argparse
 import os
 import subprocess
@@ -29,7 +18,11 @@ def run_drc_script():
 
 
 def check(gds, run_dir):
-    """Violations per latch-up rule of the top cell of gds (a dict, empty when clean)."""
+    """Violations per latch-up rule of the top cell of gds (a dict, empty when clean).
+
+    The kit's DRC deck runs on the cell alone, with no neighbour, and only its latch-up rules
+    are judged: LU.a in the deck's extra rules, LU.b in its latch-up table. Every other rule is
+    signoff's drc, on the cell between taps."""
     if not os.path.isfile(gds):
         raise DrcReportError(f"layout missing: {gds}")
     cell = os.path.splitext(os.path.basename(gds))[0]
@@ -38,6 +31,7 @@ def check(gds, run_dir):
     report = os.path.join(out, f"{cell}_{cell}_full.lyrdb")
     if os.path.exists(report):
         os.remove(report)
+    # density rules are chip-level: left out
     cmd = [sys.executable, run_drc_script(), f"--path={os.path.abspath(gds)}",
            f"--topcell={cell}", f"--run_dir={os.path.abspath(out)}", "--no_density"]
     with open(os.path.join(out, "run_drc.log"), "w") as log:
@@ -50,7 +44,11 @@ def check(gds, run_dir):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="the kit's latch-up rules on each cell alone")
+    ap = argparse.ArgumentParser(
+        prog="python3 -m opal_slice.wellties",
+        description="the kit's latch-up rules on each cell alone",
+        epilog="Fails on a latch-up violation, and when the deck or its report is missing or "
+               "does not declare both rules.")
     ap.add_argument("gds", nargs="+")
     ap.add_argument("--run-dir", default="build/wellties")
     args = ap.parse_args(argv)

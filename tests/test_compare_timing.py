@@ -1,8 +1,4 @@
-"""Tests of the kit comparison's Liberty figures (opal_slice/compare/timing.py and report.py).
-
-The small libraries in tests/cases share one 3 x 3 grid, index_1 0.05 0.15 0.6 ns and index_2
-0.005 0.015 0.06 pF, so that the comparison's points fall where interpolation is easy by hand.
-"""
+"""Tests of the kit comparison's Liberty figures (opal_slice/compare/timing.py and report.py)."""
 import dataclasses
 import os
 
@@ -13,6 +9,8 @@ from opal_slice.compare import report, timing
 from opal_slice.compare.area import CompareError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+# Both small libraries share one 3 x 3 grid, index_1 0.05 0.15 0.6 ns and index_2 0.005 0.015
+# 0.06 pF, so that the comparison's points fall where interpolation is easy by hand.
 OURS = os.path.join(CASES, "compare_opal_mux2_1.lib")
 KIT = os.path.join(CASES, "compare_sg13g2_mux2_1.lib")
 PAIR = timing.Pairing("opal_mux2_1", "sg13g2_mux2_1",

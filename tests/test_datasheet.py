@@ -1,5 +1,4 @@
-"""The datasheet writer (opal_slice/views/datasheet.py) on the small report and Liberty files of
-tests/cases/views, and its picture on a small GDS drawn here with klayout.db."""
+"""The datasheet writer (opal_slice/views/datasheet.py) on the small files of tests/cases/views."""
 import json
 import shutil
 import subprocess

@@ -1,15 +1,4 @@
-"""A kit figure of the comparison against a second simulation of the kit cell.
-
-sg13g2_mux2_1's A0 -> X cell_rise and cell_fall at one grid point of the kit's typical table
-(tests/cases/sg13g2_mux2_1_a0_delay.sp), on the cell as `signoff extract` extracts it.
-
-The kit's tables come from another extraction and another tool. Swept over all 49 grid points,
-this deck came within -7.2% and +5.4% of them (rise and fall), so 10% holds every point with
-some room, and a factor of 2 fails by far. The grid point is the one where the
-kit's rise and fall differ most (fall is 1.25 times rise): measured rise 74.7 ps against 77.8
-ps (-4%), fall 99.1 ps against 97.2 ps (+2%); swapped, they would be 23% and 27% off, so 10%
-and the nearer-edge check each catch a swap.
-"""
+"""A kit figure of the comparison against a second simulation of the kit cell."""
 import os
 
 from opal_slice import libread
@@ -19,10 +8,15 @@ import secondsim
 
 DECK = os.path.join(secondsim.CASES, "sg13g2_mux2_1_a0_delay.sp")
 CORNER = "typ_1p20V_25C"
+# The kit's tables come from another extraction and another tool; swept over all 49 grid points
+# this deck came within -7.2% and +5.4% (the characterisation document, "Second simulations").
 TOLERANCE = 0.10
 
 
 def test_kit_a0_delay_agrees_with_second_simulation(tmp_path):
+    """sg13g2_mux2_1's A0 -> X cell_rise and cell_fall at one grid point of the kit's typical
+    table (tests/cases/sg13g2_mux2_1_a0_delay.sp), on the cell as `signoff extract` extracts
+    it."""
     text = open(DECK).read()
     params = secondsim.deck_params(text)
     slew, load = params["slew"], params["load"]
@@ -50,6 +44,7 @@ def test_kit_a0_delay_agrees_with_second_simulation(tmp_path):
     rise = secondsim.slowest({k: v for k, v in got.items() if k.startswith("rise")})
     fall = secondsim.slowest({k: v for k, v in got.items() if k.startswith("fall")})
 
+    # at this point the kit's fall is 1.25 times its rise: a swap fails both checks
     secondsim.agree(rise, want["cell_rise"], TOLERANCE, "A0 -> X cell_rise")
     secondsim.agree(fall, want["cell_fall"], TOLERANCE, "A0 -> X cell_fall")
     secondsim.own_edges(rise, fall, want["cell_rise"], want["cell_fall"])

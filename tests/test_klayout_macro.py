@@ -1,5 +1,4 @@
-"""The OpalSlice library loads in the KLayout application beside the kit's SG13_dev, through
-the macro klayout/pymacros/opal_slice.py (README, 'PCells in the KLayout editor')."""
+"""The OpalSlice library loads in the KLayout application beside the kit's SG13_dev."""
 import os
 import shutil
 import subprocess
@@ -14,6 +13,8 @@ print("SG13_dev:", pya.Library.library_by_name("SG13_dev") is not None)
 
 
 def test_library_loads_beside_sg13_dev(tmp_path):
+    """Through the macro klayout/pymacros/opal_slice.py, as the README's "PCells in the KLayout
+    editor" starts it."""
     assert shutil.which("klayout"), "klayout is not on PATH"
     script = tmp_path / "check.py"
     script.write_text(SCRIPT)

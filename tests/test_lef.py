@@ -1,10 +1,4 @@
-"""The LEF writer (opal_slice/views/lef.py) on small GDS cells that these tests draw themselves.
-
-Each test draws its cell with klayout.db on the kit's layers by name, runs the writer as the flow
-does (python3 -m opal_slice.views.lef), and checks the LEF text or the refusal. Written LEFs are
-read back with OpenROAD after the kit's technology LEF; any line it prints other than its INFO
-lines fails the test, and a missing openroad fails too.
-"""
+"""The LEF writer (opal_slice/views/lef.py) on small GDS cells that these tests draw themselves."""
 import os
 import re
 import shutil
@@ -90,6 +84,7 @@ def draw(gds_dir, name, width, height, shapes=(), labels=(), boundary=True, file
 
 
 def run_lef(tmp_path, *cells):
+    """The writer as the flow runs it."""
     gds_dir, out = tmp_path / "gds", tmp_path / "lef"
     return subprocess.run(
         [sys.executable, "-m", "opal_slice.views.lef", *cells, "--gds-dir", str(gds_dir),
@@ -134,7 +129,8 @@ puts "master [$master getName] site [[$master getSite] getName]\
 
 
 def openroad_reads(tmp_path, name):
-    """Read the kit tech LEF, the site LEF and the cell LEF with OpenROAD; return its summary."""
+    """Read the kit tech LEF, the site LEF and the cell LEF with OpenROAD; return its summary.
+    Any line it prints other than its INFO lines fails, and so does a missing openroad."""
     openroad = shutil.which("openroad")
     if openroad is None:
         pytest.fail("openroad not found on PATH: the LEF read-back cannot run")

@@ -1,12 +1,4 @@
-"""The OpalSlice PCells (architecture section 4, design review finding 10).
-
-Parameter checks go through the generator path, the CLI python3 -m opal_slice.pcells.variant:
-each limit just past it (refused, the message names the rule) and at it (built). Every variant
-the tests want is placed in one frame per session, with ties within latch-up distance, and the
-kit's DRC deck runs once on it; the run starts with the first test and goes on in the background
-while the others run. The mos_stack and tgate variants are extracted alone with KLayout's MOS4
-extractor on device layers derived as the kit's LVS deck derives them.
-"""
+"""The OpalSlice PCells through the generator path, in the kit's DRC deck and extracted."""
 import os
 import signal
 import subprocess
@@ -88,11 +80,23 @@ STACKS = [
     dict(gates="A,B,C", terminals="Y,,,VSS", w=0.42, l=0.13,
          node_lengths=f",{um(R('Gat_b'))},{um(R('Gat_b'))},", ext_top="0.25,,0.3"),
 ]
-TGATES = [dict(w_n=0.74, w_p=1.00, l=0.13, orientation=o) for o in ("vertical", "horizontal")] + \
-         [dict(w_n=CONTACT_W, w_p=CONTACT_W, l=R("Gat_a"), orientation=o)
-          for o in ("vertical", "horizontal")]
+BOTH = ("vertical", "horizontal")
+TGATES = [
+    # the default and the narrowest contacted width
+    *(dict(w_n=0.74, w_p=1.00, l=0.13, orientation=o) for o in BOTH),
+    *(dict(w_n=CONTACT_W, w_p=CONTACT_W, l=R("Gat_a"), orientation=o) for o in BOTH),
+    # lengths an odd number of grid steps: the gate's centre falls between grid points
+    *(dict(w_n=0.74, w_p=1.00, l=0.135, orientation=o) for o in BOTH),
+    dict(w_n=0.42, w_p=0.60, l=0.285, orientation="vertical"),
+    # under a contact's width, down to Act_a: dog-bone pads
+    *(dict(w_n=R("Act_a"), w_p=R("Act_a"), l=R("Gat_a"), orientation=o) for o in BOTH),
+    dict(w_n=0.275, w_p=0.275, l=0.13, orientation="vertical"),
+    # a dog-bone nmos beside a contacted pmos, at an odd length
+    dict(w_n=R("Act_a"), w_p=1.00, l=0.135, orientation="vertical"),
+]
 STRAP_PAIRS = [("GatPoly", "Metal1"), ("Activ", "Metal1"), ("Metal1", "Metal2"),
-               ("Metal1", "Metal3"), ("Metal2", "Metal3")]
+               ("Metal1", "Metal3"), ("Metal2", "Metal3"), ("Metal3", "Metal4"),
+               ("Metal2", "Metal4"), ("Metal4", "Metal5"), ("GatPoly", "Metal5")]
 
 
 def strap_at_limit(bottom, top, cuts):
@@ -172,7 +176,6 @@ def build_frame(path):
     # tgates over a ptap1 strip; each pmos gets an NWell out to an ntap1 strip on the side
     # away from its nmos (the tgate keeps NW_d from the nmos Activ to its pmos Activ's NWell)
     y_tie, y_dev = round(top + 4.0, 2), round(top + 5.5, 2)
-    f.put("tap_strip", 0.0, y_tie, kind="ptap1", length=row)
     x = 0.5
     for p in TGATES:
         if p["orientation"] == "vertical":      # pmos above the nmos
@@ -189,6 +192,7 @@ def build_frame(path):
             f.cv.box("NWell", x, min(box.bottom, tie.bottom - 0.3), pmos.right,
                      max(box.top, tie.top + 0.3))
             x = box.right + GAP
+    f.put("tap_strip", 0.0, y_tie, kind="ptap1", length=max(row, round(x, 2)))
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False      # a plain GDS for the deck
     f.layout.write(str(path), opts)
@@ -226,6 +230,9 @@ class DrcRun:
         return "\n".join(text.splitlines()[-lines:])
 
 
+# Every variant the tests want stands in one frame per session, with ties within latch-up
+# distance; the kit's DRC deck runs once on it, started by the first test and left running in
+# the background while the others run.
 @pytest.fixture(scope="session")
 def drc_run(tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("pcell_drc")
@@ -242,6 +249,7 @@ def test_frame_holds_every_variant_with_ties_in_reach(drc_run):
               or (q.get("bottom"), q.get("top"), q.get("cuts"))) for p, q in f.placed}
     for t in ("nmos", "pmos"):
         assert sum(1 for p, q in f.placed if p == "mos_stack" and q["type"] == t) == len(STACKS)
+    assert [q for p, q in f.placed if p == "tgate"] == TGATES
     assert {("tgate", "vertical"), ("tgate", "horizontal"), ("tap_strip", "ntap1"),
             ("tap_strip", "ptap1")} <= kinds
     assert {("strap", (b, t, n)) for b, t in STRAP_PAIRS for n in (1, 2)} <= kinds
@@ -285,7 +293,6 @@ REFUSED = [
     ("mos_stack", ["l=0.132"], "grid"),
     ("tgate", ["w_n=0.10"], "rule Act_a"),
     ("tgate", [f"w_p={um(past(R('Act_a')))}"], "rule Act_a"),
-    ("tgate", [f"w_n={um(past(CONTACT_W))}"], "rules Cnt_a, Cnt_c"),
     ("tgate", [f"l={um(past(R('Gat_a')))}"], "rule Gat_a"),
     ("strap", ["bottom=GatPoly", "top=Metal1", "cuts=2",
                f"length={um(past(cuts_length('Cnt', 2)))}"], "rules Cnt_a, Cnt_b"),
@@ -293,7 +300,12 @@ REFUSED = [
                f"length={um(past(cuts_length('V1', 2)))}"], "rules V1_a, V1_b"),
     ("strap", ["bottom=Metal2", "top=Metal3", "cuts=2",
                f"length={um(past(cuts_length('Vn', 2)))}"], "rules Vn_a, Vn_b"),
+    ("strap", ["bottom=Metal3", "top=Metal4", "cuts=2",
+               f"length={um(past(cuts_length('Vn', 2)))}"], "rules Vn_a, Vn_b"),
     ("strap", ["bottom=Metal1", "top=Metal2", f"width={um(past(R('V1_a')))}"], "rule V1_a"),
+    ("strap", ["bottom=Metal4", "top=Metal5", f"width={um(past(R('Vn_a')))}"], "rule Vn_a"),
+    # the strap ends at Metal5: TopVia1 is another cut with other enclosures
+    ("strap", ["bottom=Metal5", "top=TopMetal1"], "TV1_a"),
 ] + [("tap_strip", [f"kind={kind}", f"length={um(past(limit))}"], names)
      for kind, limits in TAP_LIMITS.items() for limit, names in limits] + [
     # garbled input
@@ -321,12 +333,20 @@ BUILT = [
                    f"ext_bottom={um(R('Gat_c'))},,", f"ext_top=,,{um(R('Gat_c'))}"]),
     ("tgate", [f"w_n={um(CONTACT_W)}", f"w_p={um(CONTACT_W)}", f"l={um(R('Gat_a'))}",
                "orientation=horizontal"]),
+    # under a contact's width (rules Cnt_a, Cnt_c) the devices take dog-bone pads
+    ("tgate", [f"w_n={um(past(CONTACT_W))}"]),
+    ("tgate", [f"w_n={um(R('Act_a'))}", f"w_p={um(R('Act_a'))}"]),
+    ("tgate", ["w_n=0.74", "w_p=1.0", "l=0.135"]),
     ("strap", ["bottom=GatPoly", "top=Metal1", "cuts=2", f"width={um(R('Cnt_a'))}",
                f"length={um(cuts_length('Cnt', 2))}"]),
     ("strap", ["bottom=Metal1", "top=Metal3", "cuts=2", f"width={um(R('V1_a'))}",
                f"length={um(cuts_length('V1', 2))}"]),
     ("strap", ["bottom=Metal2", "top=Metal3", "cuts=2", f"width={um(R('Vn_a'))}",
                f"length={um(cuts_length('Vn', 2))}", "alone=false"]),
+    ("strap", ["bottom=Metal3", "top=Metal4", "cuts=2", f"width={um(R('Vn_a'))}",
+               f"length={um(cuts_length('Vn', 2))}"]),
+    ("strap", ["bottom=Metal1", "top=Metal5", f"width={um(R('Vn_a'))}",
+               f"length={um(R('Vn_a'))}"]),
 ] + [("tap_strip", [f"kind={kind}", f"length={um(least)}"]) for kind, least in TAP_LEAST.items()]
 
 
@@ -390,6 +410,28 @@ def test_dog_bone_node_limits():
     assert not cell.bbox().empty()
 
 
+@pytest.mark.parametrize("w", [R("Act_a"), 0.275])
+def test_narrow_tgate_has_the_dog_bones_of_a_stack(w):
+    # each device of a tgate under a contact's width is the one-gate mos_stack of the same node
+    # lengths: the same Activ with its dog-bone pads and the same diffusion contacts
+    end = um(checks.min_contacted_length(True, w))
+    layout = db.Layout()
+    tgate = make_variant(layout, "tgate", w_n=w, w_p=w, l=0.13)
+
+    def shapes(cell, name):
+        return db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer(name)))).merged()
+
+    activ, psd, cont = (shapes(tgate, n) for n in ("Activ", "pSD", "Cont"))
+    for mos, device in (("nmos", activ - psd), ("pmos", activ & psd)):
+        stack = make_variant(layout, "mos_stack", type=mos, gates="G", terminals="A,B", w=w,
+                             l=0.13, node_lengths=f"{end},{end}")
+        stack_activ, stack_cont = shapes(stack, "Activ"), shapes(stack, "Cont")
+        shift = db.Trans(0, device.bbox().bottom - stack_activ.bbox().bottom)
+        assert (device ^ stack_activ.transformed(shift)).is_empty(), mos
+        assert stack_activ.bbox().height() > round(w / layout.dbu), f"{mos}: no dog-bone pads"
+        assert ((cont & device) ^ stack_cont.transformed(shift)).is_empty(), mos
+
+
 # ----------------------------------------------------------------------------------------------
 # finding 10: KLayout itself only leaves an error text
 
@@ -426,7 +468,10 @@ def test_make_variant_checks_before_it_makes():
 # mos_derivations.lvs, mos_extraction.lvs)
 
 def extract_mos(pcell, **params):
-    """(device class, W um, L um, S net, D net, G net) of each device of a variant alone."""
+    """(device class, W um, L um, S net, D net, G net) of each device of a variant alone.
+
+    KLayout's MOS4 extractor runs on device layers derived as the kit's LVS deck derives them.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     variant = make_variant(layout, pcell, **params)
@@ -480,7 +525,7 @@ def test_stack_extracts_as_asked(mos, stack):
     assert len({d[5] for d in devices}) == gates, devices
 
 
-@pytest.mark.parametrize("tg", TGATES, ids=[f"{t['w_n']}-{t['w_p']}-{t['orientation']}"
+@pytest.mark.parametrize("tg", TGATES, ids=[f"{t['w_n']}-{t['w_p']}-{t['l']}-{t['orientation']}"
                                             for t in TGATES])
 def test_tgate_extracts_as_asked(tg):
     devices = sorted(extract_mos("tgate", **tg))

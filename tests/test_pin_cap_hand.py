@@ -1,18 +1,4 @@
-"""The capacitance of pin A0 against a hand figure from the devices' gate area.
-
-A0 of opal_mux2_1 gates one sg13_lv_nmos (W 0.74 um) and one sg13_lv_pmos (W 1.0 um), both
-L 0.13 um, as does A0 of the kit's sg13g2_mux2_1. The hand figure (secondsim.gate_capacitance)
-is Cox W L plus both overlaps, from tox, epsroxo and lov of the kit's model cards (pre_layout 0
-as extracted), plus the extracted wiring on A0.
-
-That figure runs high: it counts the whole oxide capacitance over the whole swing at
-drawn length, while below threshold the channel is depleted and the model's CV length is shorter
-than drawn (charge over the swing of one such nmos alone, source and drain grounded, is 0.94 fF
-against 1.95 fF by hand). Measured at commit afe714c: the kit's Liberty gives 2.78 fF against
-5.34 fF by hand (0.52); ours 3.14 fF against 5.82 fF (0.54), and our own charge over swing in
-ngspice, mean of S = 0 and 1 and both edges, 3.15 fF. The band 0.38 to 0.76 is 0.54 times or
-over 1.41, so a factor of 2 either way (1.08 or 0.27) fails.
-"""
+"""The capacitance of pin A0 against a hand figure from the devices' gate area."""
 import os
 
 import pytest
@@ -22,6 +8,8 @@ from opal_slice.compare import timing
 
 import secondsim
 
+# Liberty over hand figure: the hand figure runs high, by about 1.9 on both cells (the
+# characterisation document, "Second simulations")
 LOW, HIGH = 0.38, 0.76
 CORNER = "typ_1p20V_25C"
 OUR_LIB = os.path.join(secondsim.REPO, "build", "lib", f"opal_{CORNER}.lib")
@@ -36,6 +24,8 @@ def liberty_capacitance(path, cell, pin):
 
 
 def test_our_a0_capacitance_against_gate_area():
+    """A0 of opal_mux2_1 gates one sg13_lv_nmos (W 0.74 um) and one sg13_lv_pmos (W 1.0 um),
+    both L 0.13 um, as does A0 of the kit's sg13g2_mux2_1."""
     assert os.path.isfile(OUR_LIB), \
         f"{OUR_LIB} missing: the characteriser (opal_slice/char) writes it"
     assert os.path.isfile(OUR_NETLIST), \

@@ -1,11 +1,4 @@
-"""Second simulation of the select-path delays reported in doc/design_review.rst (case 4).
-
-The reported delays come from the extracted opal_mux2_1 (`make select-paths`). Here the same
-deck runs on the schematic's netlist, which has no wiring capacitance and no drawn diffusion
-areas (it came out within 6% of the extracted figures at commit 6963035); it must agree within
-20% at every path and keep the order of the two paths of each output edge, which a factor of 2
-or a swapped edge would break.
-"""
+"""Second simulation of the select-path delays of the design review's case C4."""
 import os
 import re
 import shutil
@@ -48,6 +41,8 @@ def test_parse_refuses_nothing_silently():
 
 
 def test_schematic_agrees_with_reported_extracted_delays(tmp_path):
+    """The reported delays come from the extracted opal_mux2_1 (`make select-paths`); here the
+    same deck runs on the schematic's netlist."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.path.isfile(NETLIST), f"{NETLIST} missing: `make netlists` first"
     deck = open(DECK).read()
@@ -62,6 +57,9 @@ def test_schematic_agrees_with_reported_extracted_delays(tmp_path):
     got = parse(run.stdout)
     want = reported()
     assert set(got) == set(want), run.stdout[-2000:] + run.stderr[-2000:]
+    # The schematic has no wiring capacitance and no drawn diffusion areas, and came out within
+    # 6% of the extracted figures at commit 6963035. 20% at every path and the order of the two
+    # paths of each output edge still break on a factor of 2 or a swapped edge.
     for name, ps in want.items():
         assert got[name] == pytest.approx(ps, rel=0.20), (name, got[name], ps)
     for edge in ("rise", "fall"):

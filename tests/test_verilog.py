@@ -1,8 +1,4 @@
-"""The Verilog writer (opal_slice/views/verilog.py) on the small Liberty of tests/cases/views.
-
-Models are written as the flow does (python3 -m opal_slice.views.verilog) and simulated in Icarus
-against logic.evaluate; a missing iverilog fails, never skips.
-"""
+"""The Verilog writer (opal_slice/views/verilog.py) on the small Liberty of tests/cases/views."""
 import dataclasses
 import re
 import shutil
@@ -25,12 +21,13 @@ TYP = CASES / "opal_typ_1p20V_25C.lib"
 
 
 def run_writer(out, *cells, lib=TYP):
+    """The writer as the flow runs it."""
     return subprocess.run([sys.executable, "-m", "opal_slice.views.verilog", "--lib", str(lib),
                            "--out", str(out), *cells], cwd=REPO, capture_output=True, text=True)
 
 
 def simulate(tmp_path, model, bench, specify=False):
-    """vvp's output lines for a bench around a model; iverilog must be on PATH."""
+    """vvp's output lines for a bench around a model; a missing iverilog fails, never skips."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog or vvp not on PATH"
     (tmp_path / "bench.v").write_text(bench)
     flags = ["-gspecify"] if specify else []

@@ -1,9 +1,10 @@
-"""The own check that each cell ties its wells alone (opal_slice/wellties.py): what it does when
-it cannot run. Its catch of a cell without its ptap strip is the fault mux2_no_ptap_ties."""
+"""The own well-tie check (opal_slice/wellties.py) when it cannot run."""
 from opal_slice import wellties
 from opal_slice.drc_report import DrcReportError
 
 import pytest
+
+# its catch of a cell without its ptap strip: the fault mux2_no_ptap_ties
 
 
 def test_missing_layout_fails(tmp_path):

@@ -1,11 +1,4 @@
-"""The xschem netlist export (opal_slice/views/xschem_export.py) and the schematics it reads.
-
-The cells are exported once per session, as the flow does (python3 -m
-opal_slice.views.xschem_export -o DIR CELL...), with HOME set to an empty folder as under CI.
-The tests then check the .subckt card against the symbols, the mux's devices against its
-specification, the checker's refusals, and the mux's truth table in ngspice on the kit's models
-(a function test of the schematic, not LVS). A missing xschem or ngspice fails, never skips.
-"""
+"""The xschem netlist export (opal_slice/views/xschem_export.py) and the schematics it reads."""
 import os
 import re
 import shutil
@@ -51,7 +44,8 @@ def run_export(out_dir, cells, env=None):
 
 @pytest.fixture(scope="session")
 def exported(tmp_path_factory):
-    """Both cells exported once, under an empty HOME; the folder holding the netlists."""
+    """Both cells exported once, as the flow does, under an empty HOME as under CI; the folder
+    holding the netlists. A missing xschem fails, never skips."""
     assert shutil.which("xschem"), "xschem not found on PATH"
     base = tmp_path_factory.mktemp("xschem_export")
     home = base / "home"
@@ -191,6 +185,8 @@ MEAS = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def test_mux_truth_table(exported, tmp_path):
+    """The mux's truth table in ngspice on the kit's models: a function test of the schematic,
+    not LVS. A missing ngspice fails, never skips."""
     assert shutil.which("ngspice"), "ngspice not found on PATH"
     deck = "opal_mux2_1_truth.cir"
     shutil.copy(CASES / deck, tmp_path)

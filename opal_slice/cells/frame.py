@@ -1,9 +1,4 @@
-"""What every opal-slice cell shares: boundary, rails, tap strips, NWell and pSD regions, pins.
-
-A cell generator makes a CellFrame, draws its devices and wires into frame.cv (a Canvas on the
-top cell), places PCell variants with frame.place(), and calls frame.finish() to flatten the
-cell and refuse it if any variant came out broken.
-"""
+"""What every opal-slice cell shares: boundary, rails, tap strips, NWell and pSD regions, pins."""
 import os
 
 import klayout.db as db
@@ -14,6 +9,10 @@ from opal_slice.pcells.draw import Canvas as _Canvas
 
 
 class CellFrame:
+    """The frame of one cell. A generator draws its devices and wires into cv (a Canvas on the
+    top cell), places PCell variants with place(), and calls finish(), which flattens the cell
+    and refuses it if any variant came out broken."""
+
     def __init__(self, name, bits=1, slices=1):
         if slices != 1:
             raise NotImplementedError("double-height frames come with the first 1 x 2 cell")

@@ -1,17 +1,4 @@
-"""opal_mux2_1: Y = S ? A1 : A0, one bit pitch by one slice.
-
-Circuit (xschem/opal_mux2_1.sch): a select inverter s_b = !S, two clocked-inverter branches
-that drive y_b = !(S ? A1 : A0), and an output inverter Y = !y_b. Inputs land on gates only.
-
-Layout, left to right on one NMOS and one PMOS strip (c: contacted node, g: gate):
-
-    c0 s_b | g1 S | c1 rail | g2 A0 | g3 N:s_b P:S | c2 y_b | g4 N:S P:s_b | g5 A1 | c3 rail | g6 y_b | c4 Y
-
-The gates g3 and g4 take opposite selects on the two strips, so their poly is split: the s_b
-pieces (g3 NMOS, g4 PMOS) are joined by a poly link under the Metal1 of S, which joins g1, g3
-PMOS and g4 NMOS with the help of its Metal3 line. y_b rises to Metal2 on track 4 (x = 1.92),
-so no Metal1 column cuts the channel between the strips.
-"""
+"""opal_mux2_1: Y = S ? A1 : A0, one bit pitch by one slice."""
 import sys
 
 from opal_slice import tech, template as T
@@ -21,6 +8,7 @@ from opal_slice.pcells.draw import contact_rows, stack_geometry
 NAME = "opal_mux2_1"
 W_N, W_P, L = 0.74, 1.00, 0.13
 
+# gates and nodes left to right, as the slice template sketches them ("opal_mux2_1")
 GATES_N = ["S", "A0", "s_b", "S", "A1", "y_b"]
 TERMS_N = ["s_b", "VSS", "", "y_b", "", "VSS", "Y"]
 GATES_P = ["S", "A0", "S", "s_b", "A1", "y_b"]
@@ -70,7 +58,8 @@ def build(out_dir):
     v1_m1 = tech.rule("V1_a") / 2 + tech.rule("V1_c1")          # Metal1 beyond a Via1's centre
     v1_m2 = tech.rule("V1_a") / 2 + tech.rule("Mn_c1")          # Metal2 end beyond a Via1's centre
 
-    # s_b link in poly: NMOS g3 piece up, across to g4, PMOS g4 piece down
+    # s_b link in poly: NMOS g3 piece up, across to g4, PMOS g4 piece down.
+    # g3 and g4 take opposite selects on the two strips, so their poly is split.
     cv.box("GatPoly", g3 - L / 2, SB_LINK[0], g4 + L / 2, SB_LINK[1])
     for x, y in ((g1, ROW_U), (g3, ROW_U), (g3, ROW_L), (g4, ROW_L), (g2, Y_A0), (g5, ROW_U),
                  (g6, Y_YB)):
@@ -108,7 +97,8 @@ def build(out_dir):
     f.via("Metal1", "Metal2", x_sb, ROW_U)
     f.data_pin("A1", 5, 2.305, 3.60)
 
-    # y_b: both drains (c2) to Metal2 on track 4, then Metal1 to g6
+    # y_b: both drains (c2) to Metal2 on track 4, then Metal1 to g6.
+    # The drains meet in Metal2 so that no Metal1 column cuts the channel between the strips.
     for y in (n_mid, p_mid, Y_YB):
         f.via("Metal1", "Metal2", x_yb, y)
     cv.box("Metal2", x_yb - m2_half, n_mid - v1_m2, x_yb + m2_half, p_mid + v1_m2)

@@ -1,14 +1,12 @@
-"""opal_tap: the slice end. NWell and substrate ties under both rails, no logic.
-
-Two Metal2 tracks wide (0.96 um): the ties of both wells, the rails, and room over the rails
-for the block's Metal1-to-Metal4 via stack on track 1 (x = 0.48), where nothing else is drawn.
-"""
+"""opal_tap: the slice end. NWell and substrate ties under both rails, no logic."""
 import sys
 
 from opal_slice import template as T
 from opal_slice.cells.frame import CellFrame
 
 NAME = "opal_tap"
+# 0.96 um: nothing but ties and rails, so track 1 (x = 0.48) stays free for the block's
+# Metal1-to-Metal4 via stack on each rail
 SITES = 2
 
 

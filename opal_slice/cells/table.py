@@ -1,8 +1,4 @@
-"""The cell table of the architecture (section 5): what each cell does and which pins it has.
-
-Views read it (LEF pin directions, Verilog functions, the n-p checker's cell types); the pin
-order of each entry is the order of the cell's xschem symbol and so of its LVS netlist.
-"""
+"""The cell table of the architecture (section 5): what each cell does and which pins it has."""
 from dataclasses import dataclass, field
 
 
@@ -18,7 +14,7 @@ class Pin:
 class Cell:
     name: str
     function: str            # Verilog expression of the outputs, or "" for a cell with no logic
-    pins: tuple
+    pins: tuple              # in the order of the cell's xschem symbol, so of its LVS netlist
     bits: int = 1            # width in bit pitches
     slices: int = 1          # height in slices
     kind: str = "static"     # static, tristate, dynamic_n, dynamic_p, tap
@@ -63,25 +59,26 @@ CELLS = {
          VDD, VSS),
         slices=2, kind="tristate", compared_with=("sg13g2_ebufn_2", "sg13g2_ebufn_4")),
     "opal_dmuxn2_1": Cell(
-        "opal_dmuxn2_1", "Y = !CK | (S0 & D0) | (S1 & D1)",
+        "opal_dmuxn2_1", "Y = !(CK & ((S0 & D0) | (S1 & D1)))",
         (Pin("D0", "input", "Metal2"), Pin("D1", "input", "Metal2"), Pin("S0", "input", "Metal3"),
          Pin("S1", "input", "Metal3"), Pin("CK", "input", "Metal3"), Pin("Y", "output", "Metal2"),
          VDD, VSS),
         kind="dynamic_n"),
     "opal_dmuxn4_1": Cell(
-        "opal_dmuxn4_1", "Y = !CK | (S0 & D0) | (S1 & D1) | (S2 & D2) | (S3 & D3)",
+        "opal_dmuxn4_1", "Y = !(CK & ((S0 & D0) | (S1 & D1) | (S2 & D2) | (S3 & D3)))",
         tuple(Pin(f"D{i}", "input", "Metal2") for i in range(4))
         + tuple(Pin(f"S{i}", "input", "Metal3") for i in range(4))
         + (Pin("CK", "input", "Metal3"), Pin("Y", "output", "Metal2"), VDD, VSS),
         kind="dynamic_n"),
     "opal_dmuxp2_1": Cell(
-        "opal_dmuxp2_1", "Y = !CKB & ((S0 & D0) | (S1 & D1))",
+        "opal_dmuxp2_1", "Y = !CKB & ((!S0 & !D0) | (!S1 & !D1))",
         (Pin("D0", "input", "Metal2"), Pin("D1", "input", "Metal2"), Pin("S0", "input", "Metal3"),
          Pin("S1", "input", "Metal3"), Pin("CKB", "input", "Metal3"), Pin("Y", "output", "Metal2"),
          VDD, VSS),
         kind="dynamic_p"),
     "opal_dmuxp4_1": Cell(
-        "opal_dmuxp4_1", "Y = !CKB & ((S0 & D0) | (S1 & D1) | (S2 & D2) | (S3 & D3))",
+        "opal_dmuxp4_1",
+        "Y = !CKB & ((!S0 & !D0) | (!S1 & !D1) | (!S2 & !D2) | (!S3 & !D3))",
         tuple(Pin(f"D{i}", "input", "Metal2") for i in range(4))
         + tuple(Pin(f"S{i}", "input", "Metal3") for i in range(4))
         + (Pin("CKB", "input", "Metal3"), Pin("Y", "output", "Metal2"), VDD, VSS),

@@ -1,4 +1,4 @@
-"""Liberty groups from what the ngspice runs printed: delays, slews, energies, capacitance, leakage."""
+"""Liberty groups from the printed results: delays, slews, energies, capacitance, leakage."""
 from dataclasses import dataclass, field
 
 from opal_slice import logic

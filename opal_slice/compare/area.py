@@ -1,11 +1,4 @@
-"""Area of each built opal-slice cell beside the kit cells that the cell table compares it with.
-
-    python3 -m opal_slice.compare.area --report build/signoff/opal/report.json --out FILE.md
-
-Our areas are signoff's figures CELL.area_um2 of this run's report.json (design review,
-finding 5: reports are made after signoff, from its report); the kit's areas are the SIZE of
-each kit cell in the kit's standard-cell LEF. A missing report, figure or kit cell fails.
-"""
+"""Area of each built opal-slice cell beside the kit cells that the cell table compares it with."""
 import argparse
 import json
 import os
@@ -44,6 +37,8 @@ def kit_sizes(path):
 
 
 def our_areas(report_path):
+    """{cell: um2} from signoff's figures CELL.area_um2 in this run's report.json; reports are
+    made after signoff, from its report (design review, finding 5)."""
     if not os.path.isfile(report_path):
         raise CompareError(f"signoff report missing: {report_path} (run signoff first)")
     try:
@@ -108,7 +103,11 @@ def table(areas, sizes):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        prog="python3 -m opal_slice.compare.area", description=__doc__,
+        epilog="Our areas are signoff's figures CELL.area_um2 of this run's report.json, the "
+               "kit's the SIZE of each kit cell in the kit's standard-cell LEF. A missing "
+               "report, figure or kit cell fails.")
     ap.add_argument("--report", default="build/signoff/opal/report.json")
     ap.add_argument("--out", default="build/reports/comparison.md")
     args = ap.parse_args(argv)

@@ -1,11 +1,4 @@
-"""The kit comparison, docs/comparison.md: area, delay, capacitance, leakage and energy.
-
-    python3 -m opal_slice.compare.report --report build/signoff/opal/report.json \
-        --lib build/lib --out build/reports/comparison.md
-
-Area is signoff's figure of this run's report.json (opal_slice/compare/area.py); the other
-figures are the characteriser's Liberty beside the kit's (opal_slice/compare/timing.py).
-"""
+"""The kit comparison: area, delay, capacitance, leakage and energy beside the kit's cells."""
 import argparse
 import os
 import sys
@@ -46,7 +39,11 @@ def render(areas, sizes, results, commit, cores):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        prog=COMMAND, description=__doc__,
+        epilog="Area is signoff's figure of this run's report.json (opal_slice/compare/area.py); "
+               "the other figures are the characteriser's Liberty beside the kit's "
+               "(opal_slice/compare/timing.py).")
     ap.add_argument("--report", default="build/signoff/opal/report.json")
     ap.add_argument("--lib", default="build/lib", help="folder of opal_CORNER.lib")
     ap.add_argument("--out", default="build/reports/comparison.md")

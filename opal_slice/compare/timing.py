@@ -1,9 +1,4 @@
-"""Delay, transition, pin capacitance, leakage and energy of each built cell beside its kit cells.
-
-Our figures come from the characteriser's build/lib/opal_CORNER.lib, the kit's from its own
-Liberty files of the same corner names, both read with opal_slice.libread and interpolated
-alike (libread.Table.at). A missing Liberty file, cell, pin, arc or table fails, naming it.
-"""
+"""Delay, transition, pin capacitance, leakage and energy of the built cells beside the kit's."""
 import os
 import re
 from dataclasses import dataclass
@@ -271,7 +266,11 @@ def pairings(kit_paths):
 
 
 def compare(lib_dir, kit_paths=None, corners=CORNERS):
-    """[(pairing, {corner: [Figure]})] for every built cell and kit cell it is compared with."""
+    """[(pairing, {corner: [Figure]})] for every built cell and kit cell it is compared with.
+
+    Ours from the characteriser's lib_dir/opal_CORNER.lib, the kit's from its own Liberty files
+    of the same corner names, both read with libread and interpolated alike (Table.at). A
+    missing Liberty file, cell, pin, arc or table fails, naming it."""
     if kit_paths is None:
         kit_paths = {corner: kit_lib(corner) for corner in corners}
     return [(p, {corner: corner_figures(p, our_lib(lib_dir, corner), kit_paths[corner])

@@ -1,18 +1,19 @@
-"""Parameter checks of the OpalSlice PCells.
-
-KLayout catches an exception raised inside a PCell and leaves an empty cell with an error text,
-so these checks are plain functions that the generators call before a variant is made (design
-review, finding 10). Each refusal names the kit rule it enforces.
-"""
+"""Parameter checks of the OpalSlice PCells, each refusal naming its kit rule."""
 from opal_slice import tech
 
 MOS_TYPES = ("nmos", "pmos")
 TAP_KINDS = ("ntap1", "ptap1")
-STRAP_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+STRAP_LAYERS = ("Activ", "GatPoly") + METALS
 
 
 class PCellParamError(ValueError):
-    """An illegal PCell parameter; the message names the rule."""
+    """An illegal PCell parameter; the message names the rule.
+
+    KLayout catches an exception raised inside a PCell and leaves an empty cell with an error
+    text, so the checks are plain functions that generators call before a variant is made
+    (design review, finding 10).
+    """
 
 
 def on_grid(name, value):
@@ -117,23 +118,32 @@ def check_tgate(p):
     at_least("w_n", p["w_n"], "Act_a")
     at_least("w_p", p["w_p"], "Act_a")
     at_least("l", p["l"], "Gat_a")
-    for name in ("w_n", "w_p"):
-        if contacts_across(p[name]) < 1:
-            raise PCellParamError(f"{name} = {p[name]} um holds no contact (rules Cnt_a, Cnt_c)")
     if p["orientation"] not in ("vertical", "horizontal"):
         raise PCellParamError(f"orientation {p['orientation']!r} is not vertical or horizontal")
 
 
+# the cut kind of each layer pair names its rules: Cnt_*, V1_*, and Vn_* for Via2 to Via4
 STRAP_CUT = {("Activ", "Metal1"): "Cnt", ("GatPoly", "Metal1"): "Cnt",
-             ("Metal1", "Metal2"): "V1", ("Metal2", "Metal3"): "Vn"}
+             ("Metal1", "Metal2"): "V1", ("Metal2", "Metal3"): "Vn",
+             ("Metal3", "Metal4"): "Vn", ("Metal4", "Metal5"): "Vn"}
+STRAP_VIA = {("Activ", "Metal1"): "Cont", ("GatPoly", "Metal1"): "Cont",
+             ("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+             ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+TOP_METALS = ("TopMetal1", "TopMetal2")
 
 
 def strap_steps(p):
     """The layer pairs that a strap from p['bottom'] to p['top'] crosses."""
     bottom, top = p["bottom"], p["top"]
+    if top in TOP_METALS or bottom in TOP_METALS:
+        # TopVia1 and TopVia2 have cut sizes and enclosures of their own under pad-wide top
+        # metals; the strap's row of like cuts ends at Metal5
+        raise PCellParamError(f"a strap ends at Metal5: {bottom} to {top} needs TopVia1 or "
+                              "TopVia2 and the top metals (rules TV1_a, TV1_c, TV1_d, TM1_a, "
+                              "TV2_a, TM2_a), which strap does not draw")
     if bottom not in STRAP_LAYERS or top not in STRAP_LAYERS:
         raise PCellParamError(f"strap layers must be among {STRAP_LAYERS}")
-    order = ["Metal1", "Metal2", "Metal3"]
+    order = list(METALS)
     if bottom in ("Activ", "GatPoly"):
         if top not in order:
             raise PCellParamError("a strap from Activ or GatPoly goes up to a metal")
@@ -146,7 +156,7 @@ def strap_steps(p):
 
 
 def cut_rules(kind):
-    """Cut size and space of a cut kind: Cont, Via1 or Via2 and up."""
+    """Cut size and space of a cut kind: Cont, Via1, or Via2 to Via4."""
     if kind == "Cnt":
         return tech.rule("Cnt_a"), tech.rule("Cnt_b")
     if kind == "V1":
@@ -161,14 +171,14 @@ def check_strap(p):
     if int(p["cuts"]) < 1:
         raise PCellParamError("cuts must be 1 or more")
     for pair in steps:
-        kind = STRAP_CUT[pair]
+        kind, via = STRAP_CUT[pair], STRAP_VIA[pair]
         size, space = cut_rules(kind)
-        need_len = int(p["cuts"]) * size + (int(p["cuts"]) - 1) * space
+        need_len = round(int(p["cuts"]) * size + (int(p["cuts"]) - 1) * space, 4)
         if p["width"] < size - 1e-9:
-            raise PCellParamError(f"width = {p['width']} um is under the {kind} cut "
+            raise PCellParamError(f"width = {p['width']} um is under the {via} cut "
                                   f"({size} um, rule {kind}_a)")
         if p["length"] < need_len - 1e-9:
-            raise PCellParamError(f"length = {p['length']} um does not hold {p['cuts']} {kind} cuts "
+            raise PCellParamError(f"length = {p['length']} um does not hold {p['cuts']} {via} cuts "
                                   f"({need_len} um, rules {kind}_a, {kind}_b)")
     return steps
 

@@ -1,9 +1,4 @@
-"""Drawing of the OpalSlice primitives on klayout.db, in um, with rule values read by name.
-
-Each draw_* function checks its parameters first (opal_slice.pcells.checks) and then draws into
-a klayout.db cell. The PCell declarations in opal_slice.pcells.library call the same functions,
-so a primitive drawn through the library and one drawn here are the same shapes.
-"""
+"""Drawing of the OpalSlice primitives on klayout.db, in um, with rule values read by name."""
 import klayout.db as db
 
 from opal_slice import tech
@@ -119,6 +114,38 @@ def poly_ends(w, l, ext_bottom, ext_top):
     return round(eb, 4), round(et, 4)
 
 
+def device_rows(w):
+    """Bottom y of each contact row across a diffusion of width w, and the Activ's y extent.
+
+    A device too narrow for a contact (checks.dogbone) gets one contact centred on the channel
+    and the Activ widened around it by Cnt_c, a dog bone, which reaches past the channel.
+    """
+    a, c = R("Cnt_a"), R("Cnt_c")
+    if checks.dogbone(w):
+        row = snap(w / 2 - a / 2)
+        return [row], row - c, row + a + c
+    return contact_rows(w), 0.0, w
+
+
+def diffusion_contacts(cv, columns, w, length, y0=0.0):
+    """Contacts of each column x across an Activ from y0 to y0 + w and from x = 0 to length,
+    with dog-bone pads on a narrow device. Returns the bottom y of each contact row and the
+    Activ's y extent with its pads."""
+    a, c = R("Cnt_a"), R("Cnt_c")
+    rows, lo, hi = device_rows(w)
+    rows, lo, hi = [y0 + r for r in rows], y0 + lo, y0 + hi
+    for cx in columns:
+        for r in rows:
+            cv.box("Cont", cx - a / 2, r, cx + a / 2, r + a)
+        if checks.dogbone(w):
+            x0 = max(0.0, cx - a / 2 - c)
+            x1 = min(length, cx + a / 2 + c)
+            cv.box("Activ", x0, lo, x1, hi)
+    return rows, lo, hi
+
+
+# Each draw_* function checks its parameters first and then draws; the PCell declarations of
+# opal_slice.pcells.library call the same functions, so both paths draw the same shapes.
 def draw_mos_stack(layout, cell, p):
     geo = stack_geometry(p)
     cv = Canvas(layout, cell)
@@ -129,19 +156,9 @@ def draw_mos_stack(layout, cell, p):
     for (x0, x1), eb, et in zip(geo["gates"], ext_b, ext_t):
         eb, et = poly_ends(w, p["l"], eb, et)
         cv.box("GatPoly", x0, -eb, x1, w + et)
-    a, c, m1c1 = R("Cnt_a"), R("Cnt_c"), R("M1_c1")
-    bone = checks.dogbone(w)
-    # a dog bone centres one contact on the channel and widens the Activ around it by Cnt_c
-    rows = [snap(w / 2 - a / 2)] if bone else contact_rows(w)
-    lo, hi = 0.0, w
-    for i, cx in geo["contacts"].items():
-        for y0 in rows:
-            cv.box("Cont", cx - a / 2, y0, cx + a / 2, y0 + a)
-        if bone:
-            x0 = max(0.0, cx - a / 2 - c)
-            x1 = min(geo["length"], cx + a / 2 + c)
-            lo, hi = rows[0] - c, rows[0] + a + c
-            cv.box("Activ", x0, lo, x1, hi)
+    a, m1c1 = R("Cnt_a"), R("M1_c1")
+    rows, lo, hi = diffusion_contacts(cv, geo["contacts"].values(), w, geo["length"])
+    for cx in geo["contacts"].values():
         # Metal1 over the column: Cont width across, M1_c1 end cap along it, and long enough
         # for M1_d on a narrow device (one contact: 0.16 x 0.26 um is under it)
         y0, y1 = grow_to_area(rows[0] - m1c1, rows[-1] + a + m1c1, a, R("M1_d"))
@@ -156,27 +173,31 @@ def draw_mos_stack(layout, cell, p):
 
 
 # ------------------------------------------------------------------------------------------
-# strap: a Cont / Via1 / Via2 stack
+# strap: a Cont / Via1 to Via4 stack
 
 
-def _enclosure(pair_layer, kind):
-    """(all-round, end-cap) enclosure of a cut kind by a layer, by rule name."""
+def _enclosure(layer_name, via):
+    """(all-round, end-cap) enclosure of a cut by a layer, by rule name: a metal under a via by
+    the via's rules (V1_c, Vn_c), a metal over it by its own (M1_c, Mn_c), as the kit's table."""
     table = {
-        ("Activ", "Cnt"): ("Cnt_c", "Cnt_c"),
-        ("GatPoly", "Cnt"): ("Cnt_d", "Cnt_d"),
-        ("Metal1", "Cnt"): ("M1_c", "M1_c1"),
-        ("Metal1", "V1"): ("V1_c", "V1_c1"),
-        ("Metal2", "V1"): ("Mn_c", "Mn_c1"),
-        ("Metal2", "Vn"): ("Mn_c", "Mn_c1"),
-        ("Metal3", "Vn"): ("Mn_c", "Mn_c1"),
+        ("Activ", "Cont"): ("Cnt_c", "Cnt_c"),
+        ("GatPoly", "Cont"): ("Cnt_d", "Cnt_d"),
+        ("Metal1", "Cont"): ("M1_c", "M1_c1"),
+        ("Metal1", "Via1"): ("V1_c", "V1_c1"),
+        ("Metal2", "Via1"): ("Mn_c", "Mn_c1"),
+        ("Metal2", "Via2"): ("Vn_c", "Vn_c1"),
+        ("Metal3", "Via2"): ("Mn_c", "Mn_c1"),
+        ("Metal3", "Via3"): ("Vn_c", "Vn_c1"),
+        ("Metal4", "Via3"): ("Mn_c", "Mn_c1"),
+        ("Metal4", "Via4"): ("Vn_c", "Vn_c1"),
+        ("Metal5", "Via4"): ("Mn_c", "Mn_c1"),
     }
-    side, cap = table[(pair_layer, kind)]
+    side, cap = table[(layer_name, via)]
     return R(side), R(cap)
 
 
-CUT_LAYER = {"Cnt": "Cont", "V1": "Via1", "Vn": "Via2"}
-MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "GatPoly": "Gat_e",
-            "Activ": "Act_d"}
+MIN_AREA = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d",
+            "Metal5": "Mn_d", "GatPoly": "Gat_e", "Activ": "Act_d"}
 
 
 def _horizontal(layer_name):
@@ -193,15 +214,15 @@ def draw_strap(layout, cell, p):
     n = int(p["cuts"])
     pads = {}
     for bottom, top in steps:
-        kind = checks.STRAP_CUT[(bottom, top)]
+        kind, via = checks.STRAP_CUT[(bottom, top)], checks.STRAP_VIA[(bottom, top)]
         size, space = checks.cut_rules(kind)
         row = n * size + (n - 1) * space
         x0 = snap(-row / 2)
         for k in range(n):
             xa = x0 + k * (size + space)
-            cv.box(CUT_LAYER[kind], xa, -size / 2, xa + size, size / 2)
+            cv.box(via, xa, -size / 2, xa + size, size / 2)
         for lay in (bottom, top):
-            side, cap = _enclosure(lay, kind)
+            side, cap = _enclosure(lay, via)
             horiz = _horizontal(lay)
             ex = cap if horiz else side
             ey = side if horiz else cap
@@ -288,36 +309,43 @@ def draw_tap_strip(layout, cell, p):
 
 def draw_tgate(layout, cell, p):
     """An nmos (bottom) and a pmos (top) in parallel: left and right source/drain columns joined
-    by Metal1 straps; each gate brought out to a poly contact beyond its own Activ."""
+    by Metal1 straps; each gate brought out to a poly contact beyond its own Activ. Both devices
+    are one-gate stacks on the same columns, with dog-bone pads when narrow, as mos_stack's."""
     checks.check_tgate(p)
     target = cell
     if p["orientation"] == "horizontal":
         target = layout.create_cell(cell.name + "$v")
     cv = Canvas(layout, target)
     l, wn, wp = p["l"], p["w_n"], p["w_p"]
-    sep = snap(R("NW_c") + R("NW_d"))      # nmos Activ to NWell, NWell to pmos Activ
-    end = checks.min_contacted_length(True)
-    length = snap(2 * end + l)
-    yp = snap(wn + sep)
-    a, c, m1c1 = R("Cnt_a"), R("Cnt_c"), R("M1_c1")
-    xl, xr = c + a / 2, length - c - a / 2
-    for y0, w in ((0.0, wn), (yp, wp)):
-        cv.box("Activ", 0, y0, length, y0 + w)
-        rows = contact_rows(w)
-        for cx in (xl, xr):
-            for r in rows:
-                cv.box("Cont", cx - a / 2, y0 + r, cx + a / 2, y0 + r + a)
-    rn, rp = contact_rows(wn), contact_rows(wp)
-    for cx in (xl, xr):  # the two straps that make it a transmission gate
-        cv.box("Metal1", cx - a / 2, rn[0] - m1c1, cx + a / 2, yp + rp[-1] + a + m1c1)
-    # gates: poly over each Activ with a contact pad beyond its outer edge
-    gx0, gx1 = end, end + l
+    a, m1c1 = R("Cnt_a"), R("M1_c1")
+
+    # columns and gate: end nodes long enough for the narrower device's pads
+    end = max(checks.min_contacted_length(True, w) for w in (wn, wp))
+    geo = stack_geometry(dict(type="nmos", gates="G", terminals="A,B", w=min(wn, wp), l=l,
+                              node_lengths=[end, end]))
+    length, columns = geo["length"], list(geo["contacts"].values())
+    gx0, gx1 = geo["gates"][0]
+
+    # nmos from y = 0; pmos NW_c + NW_d above the nmos Activ, pads included on both
+    cv.box("Activ", 0, 0, length, wn)
+    rn, lo_n, hi_n = diffusion_contacts(cv, columns, wn, length)
+    sep = R("NW_c") + R("NW_d")
+    yp = _ceil_grid(hi_n + sep - device_rows(wp)[1])
+    cv.box("Activ", 0, yp, length, yp + wp)
+    rp, lo_p, hi_p = diffusion_contacts(cv, columns, wp, length, yp)
+
+    # the two straps that make it a transmission gate
+    for cx in columns:
+        cv.box("Metal1", cx - a / 2, rn[0] - m1c1, cx + a / 2, rp[-1] + a + m1c1)
+
+    # gates: poly over each Activ with a contact pad beyond its outer edge; the contact is
+    # centred on the gate as near as the grid allows (an odd l puts the centre between points)
     d, e_cnt = R("Cnt_d"), R("Cnt_e")
     pad = a + 2 * d
     drop = snap(e_cnt + R("M1_b") / 2 + a / 2)      # keeps the gate's Metal1 off the straps
-    gc = gx0 + l / 2
-    yc_n = -(drop + a / 2)
-    yc_p = yp + wp + drop + a / 2
+    gc = snap(gx0 + l / 2 - a / 2) + a / 2
+    yc_n = min(0.0, lo_n) - (drop + a / 2)
+    yc_p = max(yp + wp, hi_p) + drop + a / 2
     # the nmos poly runs from its pad up across its Activ by Gat_c; the pmos one likewise down
     cv.box("GatPoly", gx0, yc_n, gx1, wn + R("Gat_c"))
     cv.box("GatPoly", gx0, yp - R("Gat_c"), gx1, yc_p)
@@ -326,10 +354,12 @@ def draw_tgate(layout, cell, p):
         cv.box("GatPoly", gc - pad / 2, yc - pad / 2, gc + pad / 2, yc + pad / 2)
         cv.box("Cont", gc - a / 2, yc - a / 2, gc + a / 2, yc + a / 2)
         cv.box("Metal1", gc - m1_len / 2, yc - a / 2, gc + m1_len / 2, yc + a / 2)
+
+    # pSD and NWell around the pmos and its pads, as mos_stack draws them
     e, ei = R("pSD_c"), max(R("pSD_c"), R("pSD_i"))   # pSD_i: beyond the gate's ends
-    cv.box("pSD", -e, yp - ei, length + e, yp + wp + ei)
+    cv.box("pSD", -e, min(yp - ei, lo_p - e), length + e, max(yp + wp + ei, hi_p + e))
     e = R("NW_c")
-    cv.box("NWell", -e, yp - e, length + e, yp + wp + e)
+    cv.box("NWell", -e, lo_p - e, length + e, hi_p + e)
     if target is not cell:
         trans = db.Trans(db.Trans.R90, 0, 0)
         for li in layout.layer_indexes():

@@ -1,11 +1,4 @@
-"""The KLayout PCell library OpalSlice: mos_stack, tgate, strap and tap_strip.
-
-Register it with opal_slice.pcells.library.register(); in the KLayout editor the macro
-klayout/pymacros/opal_slice.lym does that at start-up (README, 'PCells in the editor').
-Generators make variants through make_variant(), which checks the parameters first and refuses
-a variant that comes out empty or with shapes on the layout's error layer (design review,
-finding 10): KLayout itself would only draw an error text and go on.
-"""
+"""The KLayout PCell library OpalSlice: mos_stack, tgate, strap and tap_strip."""
 import klayout.db as db
 
 from opal_slice.pcells import checks, draw
@@ -118,7 +111,10 @@ _LIB = None
 
 
 def register():
-    """Register the library once per process; returns it."""
+    """Register the library once per process; returns it.
+
+    In the KLayout editor the macro klayout/pymacros/opal_slice.py does this at start-up.
+    """
     global _LIB
     if _LIB is None:
         existing = db.Library.library_by_name(LIB_NAME)
@@ -145,7 +141,10 @@ def normalise(name, params):
 
 
 def make_variant(layout, name, **params):
-    """Check the parameters, make the PCell variant in layout, and refuse a broken one."""
+    """Check the parameters, make the PCell variant in layout, and refuse a broken one.
+
+    KLayout itself would only draw an error text and go on (design review, finding 10).
+    """
     full = normalise(name, params)
     DECLARATIONS[name][2](dict(full))     # plain check first: names the rule
     register()

@@ -1,13 +1,4 @@
-"""Make one OpalSlice PCell variant and write it as GDS: the generator path of the PCells.
-
-    python3 -m opal_slice.pcells.variant PCELL key=value ... --out FILE.gds
-
-The variant goes through make_variant(), so the parameters are checked against the kit's rules
-first and a variant that KLayout built empty or with an error text is refused (architecture
-section 4, design review finding 10). A refusal exits non-zero with its message, which names
-the rule, on stderr; nothing is written then. List parameters are given comma-separated
-(gates=A,B terminals=Y,,VSS). Nothing is flattened: the GDS holds the variant cell as drawn.
-"""
+"""Make one OpalSlice PCell variant and write it as GDS: the generator path of the PCells."""
 import argparse
 import os
 import sys
@@ -74,7 +65,12 @@ def build(pcell, params, out):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m opal_slice.pcells.variant",
-                                 description="Make one OpalSlice PCell variant as GDS.")
+                                 description="Make one OpalSlice PCell variant as GDS.",
+                                 epilog="The parameters are checked against the kit's rules "
+                                 "first, and a variant that KLayout built empty or with an "
+                                 "error text is refused: the refusal names the rule and "
+                                 "nothing is written. The GDS holds the variant as drawn, "
+                                 "not flattened.")
     ap.add_argument("pcell", help=f"one of {', '.join(DECLARATIONS)}")
     ap.add_argument("params", nargs="*", metavar="key=value",
                     help="parameters; lists comma-separated (gates=A,B terminals=Y,,VSS)")

@@ -1,17 +1,4 @@
-"""Datasheets of the cells, one page each, made after signoff from this run's report.
-
-    python3 -m opal_slice.views.datasheet --report build/signoff/opal/report.json \\
-        --lib-dir build/lib --out build/datasheets CELL [CELL...]
-
-writes OUT/CELL.md and OUT/CELL.png for each built cell with logic. The page takes the function,
-size and pins from the cell table, the area and the status of the cell's own signoff items from
-the report (design review, finding 5), and pin capacitance, delay, transition, internal energy
-and leakage from LIB_DIR/opal_CORNER.lib for each corner of signoff/opal.limits.toml. The
-picture is the cell's GDS (--gds-dir, default build/gds) drawn by KLayout in the kit's layer
-colours. A missing report, figure, Liberty file, cell, pin, table or GDS exits non-zero naming
-it; nothing is left out or written as zero in its place. Only the 'Run:' line differs between
-runs of the same sources.
-"""
+"""Datasheets of the cells, one page each, made after signoff from this run's report."""
 import argparse
 import json
 import math
@@ -334,6 +321,10 @@ def check_cell(name):
 
 
 def make_page(name, report_path, lib_dir, commit, limits=LIMITS):
+    """The page of one cell: function, size and pins from the cell table; area and the status of
+    the cell's own signoff items from the report (design review, finding 5); pin capacitance,
+    delay, transition, internal energy and leakage from lib_dir/opal_CORNER.lib for each
+    locked corner. Only its 'Run:' line differs between runs of the same sources."""
     cell = check_cell(name)
     report = read_report(report_path)
     cell_area = area(report, report_path, name)
@@ -426,8 +417,11 @@ def render_picture(gds, png, cell_name, layer_props=None):
 # --- command -----------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m opal_slice.views.datasheet",
-                                     description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m opal_slice.views.datasheet", description=__doc__,
+        epilog="Writes OUT/CELL.md and OUT/CELL.png for each built cell with logic. A missing "
+               "report, figure, Liberty file, cell, pin, table or GDS exits non-zero naming it; "
+               "nothing is left out or written as zero in its place.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--report", default=os.path.join("build", "signoff", "opal", "report.json"))
     parser.add_argument("--lib-dir", default=os.path.join("build", "lib"))

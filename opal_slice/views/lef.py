@@ -1,23 +1,4 @@
-"""LEF abstracts of the slice cells, read from their GDS.
-
-    python3 -m opal_slice.views.lef CELL [CELL...] [--gds-dir build/gds] [--out build/lef]
-
-reads GDS_DIR/CELL.gds and writes OUT/CELL.lef, and writes OUT/opal_site.lef with the SITE of
-the slice template. What the GDS must hold (the conventions of our generators):
-
-- a cell named CELL whose size is the one rectangle on prBoundary.boundary, lower left at 0,0;
-  rails and wells may stick out of it, SIZE is the boundary's;
-- the height a whole number of slices (the number the cell table gives), the width a whole
-  number of sites;
-- per pin, rectangles on Metal1.pin, Metal2.pin or Metal3.pin (the layer the cell table gives),
-  each with a label of the pin name on the same metal's .text layer at a point inside it;
-- nothing on the layers above Metal3, which this abstract does not carry.
-
-Pins are written with the .pin rectangles as drawn, DIRECTION and USE from the cell table. All
-other drawn Metal1..Metal3, pin nets' own wires included, goes into OBS: merged per layer, less
-the pin rectangles, cut into rectangles. Anything that breaks a convention is an error that
-names the cell, and that cell gets no LEF. Output is sorted, so a rebuild is byte-equal.
-"""
+"""LEF abstracts of the slice cells, read from their GDS."""
 import argparse
 import os
 import sys
@@ -202,7 +183,17 @@ def _pins(layout, cell, name):
 
 
 def read_abstract(name, gds_path):
-    """The abstract of cell `name` from its GDS; LefError for every broken convention."""
+    """The abstract of cell `name` from its GDS; LefError for every broken convention.
+
+    The conventions of our generators that the GDS must keep:
+
+    - a cell named `name` whose size is the one rectangle on prBoundary.boundary, lower left
+      at 0,0; rails and wells may stick out of it, SIZE is the boundary's;
+    - the height the cell table's number of slices, the width a whole number of sites;
+    - per pin, rectangles on Metal1.pin, Metal2.pin or Metal3.pin (the layer the cell table
+      gives), each with a label of the pin name on the same metal's .text layer inside it;
+    - nothing on the layers above Metal3, which this abstract does not carry.
+    """
     if name not in CELLS:
         raise LefError(f"{name}: not a cell of the cell table (opal_slice/cells/table.py)")
     if not os.path.isfile(gds_path):
@@ -237,6 +228,8 @@ def read_abstract(name, gds_path):
             for polygon in region.each():
                 boxes.update(_rectangles(db.Region(polygon), name, f"{metal}.pin"))
             abstract.pins[pin][metal] = sorted(boxes, key=rect_key)
+    # OBS: all other drawn Metal1..Metal3, pin nets' own wires included, merged per layer,
+    # less the pin rectangles, cut into rectangles
     for metal in METALS:
         pins_here = db.Region()
         for layers in pin_regions.values():
@@ -271,6 +264,8 @@ def source_name(gds_path):
 
 
 def macro_lef(abstract, source):
+    """The macro's LEF text: pins as drawn, DIRECTION and USE from the cell table. Rectangles
+    are sorted, so a rebuild is byte-equal."""
     cell = CELLS[abstract.name]
     lines = _header(source) + [
         f"MACRO {abstract.name}",
@@ -345,7 +340,10 @@ def write_cell(name, gds_dir, out_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m opal_slice.views.lef",
-        description="Write LEF abstracts of slice cells from their GDS.")
+        description="Write LEF abstracts of slice cells from their GDS.",
+        epilog="Reads GDS_DIR/CELL.gds and writes OUT/CELL.lef for each CELL, and "
+               "OUT/opal_site.lef with the SITE of the slice template. A cell that breaks a "
+               "layout convention gets no LEF, and the run exits non-zero naming it.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--gds-dir", default=os.path.join("build", "gds"))
     parser.add_argument("--out", default=os.path.join("build", "lef"))

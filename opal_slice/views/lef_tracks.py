@@ -1,12 +1,4 @@
-"""Pins of a cell LEF on the slice template's tracks (design review, finding 2).
-
-    python3 -m opal_slice.views.lef_tracks lef/CELL.lef ...
-
-Metal2 pins must be centred on x = 0.48 i (i = 1..7 within each bit pitch) and be one
-Metal2 width wide; Metal3 pins must be centred on the track of their role (pin name) and run the
-full cell width. Rails are Metal1 and not judged here. Exits non-zero on any pin off its track,
-and on a LEF it cannot read.
-"""
+"""Pins of a cell LEF on the slice template's tracks (design review, finding 2)."""
 import sys
 
 from opal_slice import tech, template as T
@@ -52,6 +44,9 @@ def pin_rects(text):
 
 
 def problems(text):
+    """Pins off their tracks. A Metal2 pin is centred on x = 0.48 i (i = 1..7 within each bit
+    pitch) and one Metal2 width wide; a Metal3 pin is centred on the track of its role (its
+    name) and runs the full cell width. Rails are Metal1 and not judged here."""
     macro, size_x, pins = pin_rects(text)
     out = []
     width = tech.rule("Mn_a")
@@ -78,6 +73,7 @@ def problems(text):
 
 
 def main(paths):
+    """1 on any pin off its track, on a LEF it cannot read, and when given no LEF."""
     bad = 0
     for path in paths:
         try:
@@ -92,5 +88,6 @@ def main(paths):
     return 1 if bad or not paths else 0
 
 
+# usage: python3 -m opal_slice.views.lef_tracks lef/CELL.lef ...
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

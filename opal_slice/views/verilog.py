@@ -1,22 +1,4 @@
-"""Verilog models of the cells: the function from the cell table, delays from the typical Liberty.
-
-    python3 -m opal_slice.views.verilog --lib build/lib/opal_typ_1p20V_25C.lib \\
-        --out build/verilog CELL [CELL...]
-
-writes OUT/CELL.v for each named cell of the cell table that is built and has logic. The module
-has the cell table's name and port order less the supplies VDD and VSS, as the kit's
-sg13g2_stdcell.v has no supply ports. Each output is a continuous assign of the table's
-function (`1'bz` in a branch makes it a three-state output). The specify block has one path
-per input and output from the Liberty timing arcs without a `when`, their delay tables read at
-input transition 0.1 ns and load 0.01 pF: (rise, fall), or for an input with three-state
-enable and disable arcs the six delays (01, 10, 0z, z1, 1z, z0), where 01 and 10 repeat z1 and
-z0. Liberty's three-state convention: enable cell_rise is Z to 1, cell_fall Z to 0; disable
-cell_rise is 0 to Z, cell_fall 1 to Z.
-
-A missing Liberty file, a cell missing from it, a function that does not parse, a missing
-table or a point outside a table exits non-zero naming it. Output is in pin order with fixed
-number formats, so a rebuild is byte-equal.
-"""
+"""Verilog models: the function from the cell table, delays from the typical Liberty."""
 import argparse
 import os
 import sys
@@ -32,7 +14,8 @@ LOAD_PF = 0.01
 SUPPLY_USES = ("POWER", "GROUND")
 KINDS = ("static", "tristate")
 
-# timing_type -> the path delay each of its tables gives
+# timing_type -> the path delay each of its tables gives. Liberty's three-state convention:
+# enable cell_rise is Z to 1, cell_fall Z to 0; disable cell_rise is 0 to Z, cell_fall 1 to Z.
 SLOTS = {
     "combinational": {"cell_rise": "01", "cell_fall": "10"},
     "combinational_rise": {"cell_rise": "01"},
@@ -63,8 +46,9 @@ def delay_text(value, what):
 
 
 def paths(cell, lib_cell, scale):
-    """[(related, output, delays)] in pin order; delays are (rise, fall) or the six of a
-    three-state path, in ns."""
+    """[(related, output, delays)] in pin order, one for each input and output, from the arcs
+    without a `when` at SLEW_NS and LOAD_PF; delays are (rise, fall) or the six of a
+    three-state path (01, 10, 0z, z1, 1z, z0), in ns, where 01 and 10 repeat z1 and z0."""
     slew = SLEW_NS * 1e-9 / scale["time"]
     load = LOAD_PF * 1e-12 / scale["capacitance"]
     order = {p.name: k for k, p in enumerate(cell.pins)}
@@ -111,6 +95,7 @@ def paths(cell, lib_cell, scale):
 
 
 def module_text(cell, lib_cell, scale, lib_label):
+    """The module in pin order with fixed number formats, so that a rebuild is byte-equal."""
     if cell.kind not in KINDS:
         raise VerilogError(f"{cell.name}: kind {cell.kind} needs a model this writer does not "
                            "make (a dynamic cell holds its evaluated output, architecture "
@@ -141,7 +126,7 @@ def module_text(cell, lib_cell, scale, lib_label):
     ]
     lines += [f"  {p.direction} {p.name};" for p in pins]
 
-    # function
+    # function: `1'bz` in a branch makes a three-state output
     lines.append("")
     for output in sorted(functions, key=names.index):
         lines.append(f"  assign {output} = {functions[output][0]};")
@@ -186,8 +171,11 @@ def write_cells(names, lib_path, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m opal_slice.views.verilog",
-                                     description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m opal_slice.views.verilog", description=__doc__,
+        epilog="Writes OUT/CELL.v for each named cell of the cell table that is built and has "
+               "logic. A missing Liberty file, a cell missing from it, a function that does not "
+               "parse, a missing table or a point outside a table exits non-zero naming it.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--lib", required=True, help="the typical corner's Liberty file")
     parser.add_argument("--out", default=os.path.join("build", "verilog"))

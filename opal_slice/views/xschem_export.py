@@ -1,16 +1,4 @@
-"""SPICE netlists of the cells' xschem schematics, one subcircuit per cell.
-
-    python3 -m opal_slice.views.xschem_export [-o DIR] CELL [CELL...]
-
-writes DIR/CELL.spice (DIR defaults to build/xschem under the repository root) from
-xschem/CELL.sch with the kit's xschemrc, then checks that the netlist's first card is
-`.subckt CELL` followed by the pins of xschem/CELL.sym in the symbol's order. xschem takes the
-.subckt port order from the symbol beside the schematic (its pin boxes in file order), and from
-the schematic's ipin/opin/iopin order only when there is no symbol; so the symbol is the reference.
-
-Any failure (xschem missing, xschem exiting non-zero or failing to read the kit's rc file, no
-netlist written, a symbol not found, a wrong first card) exits non-zero with a message.
-"""
+"""SPICE netlists of the cells' xschem schematics, one subcircuit per cell."""
 import argparse
 import os
 import shutil
@@ -115,7 +103,11 @@ def _attributes(block):
 
 
 def symbol_pins(sym_path):
-    """Pin names of an xschem symbol: its pin-layer boxes (B 5 ...) in file order."""
+    """Pin names of an xschem symbol: its pin-layer boxes (B 5 ...) in file order.
+
+    xschem takes the .subckt port order from the symbol beside the schematic, and from the
+    schematic's ipin/opin/iopin order only when there is no symbol; so the symbol is the
+    reference."""
     pins = []
     for record in _records(sym_path):
         fields = record.split(None, 2)
@@ -255,7 +247,12 @@ def export(cell, out_dir=DEFAULT_OUT, kit=tech.KIT):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m opal_slice.views.xschem_export",
-        description="Export xschem/CELL.sch to OUT/CELL.spice and check its .subckt card.")
+        description="Export xschem/CELL.sch to OUT/CELL.spice and check its .subckt card.",
+        epilog="Runs xschem with the kit's xschemrc, then checks that the netlist's first card "
+               "is `.subckt CELL` followed by the pins of xschem/CELL.sym in the symbol's order. "
+               "Any failure (xschem missing, exiting non-zero or failing to read the kit's rc "
+               "file, no netlist written, a symbol not found, a wrong first card) exits "
+               "non-zero with a message.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("-o", "--out", default=DEFAULT_OUT,
                         help="output folder (default: build/xschem in the repository)")

@@ -1,13 +1,13 @@
 * sg13g2_mux2_1: A0 to X delay at one grid point of the kit's table
-* Second simulation of the kit's own table (tests/test_kit_delay_resim.py). The netlist is the
-* flat Magic extraction of `signoff extract`; the test writes absolute paths into the .lib and
-* .include lines and runs the deck in its own folder beside the kit's .spiceinit.
-* A0 is a straight ramp from 0 to VDD whose 20-80% time is the table's slew (index_1), so the
-* whole ramp takes slew/0.6; the load is a capacitor of the table's index_2; delays at 50%.
-* S = 0 and the side input A1 at 0 in one copy and at 1 in the other: the slower one is the arc.
+
+* models and the flat Magic netlist of `signoff extract`: tests/test_kit_delay_resim.py writes
+* absolute paths here and runs the deck in its own folder beside the kit's .spiceinit
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_mux2_1.spice
+
+* the grid point (index_1 slew, index_2 load) where the kit's rise and fall differ most
 .param vdd=1.2 slew=0.0186n load=0.001p
+* A0's 20-80% time is the slew, so the whole straight ramp takes slew/0.6
 .param ramp={slew/0.6} settle={1n+3e4*load}
 .param tfall={0.2n+ramp+settle} tstop={tfall+ramp+settle}
 .temp 25
@@ -17,7 +17,7 @@ vlo lo 0 0
 vhi hi 0 {vdd}
 va0 a0 0 pwl(0 0 0.2n 0 {0.2n+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
 
-* ports X A0 A1 S VDD VSS
+* ports X A0 A1 S VDD VSS; S = 0, side input A1 at 0 and at 1, the slower copy is the arc
 x0 x0 a0 lo lo vdd 0 sg13g2_mux2_1
 x1 x1 a0 hi lo vdd 0 sg13g2_mux2_1
 cl0 x0 0 {load}

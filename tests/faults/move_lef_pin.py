@@ -1,16 +1,14 @@
-"""Deliberate test bug (fault lef_pin_moved): moves one pin of a committed LEF by a distance in x.
-
-    python3 tests/faults/move_lef_pin.py LEF PIN DX
-
-Design review, finding 4: a committed view that is stale must fail signoff's rebuilt check.
-The script edits the committed file in signoff's copy of the project; it fails if the pin or
-its RECT is not found, so a miss cannot pass for a catch.
-"""
+"""Deliberate test bug (fault lef_pin_moved): moves one pin of a committed LEF in x."""
 import re
 import sys
 
+USAGE = "usage: python3 tests/faults/move_lef_pin.py LEF PIN DX"
+
 
 def move(path, pin, dx):
+    """Move every RECT of pin by dx um in the committed LEF of signoff's copy of the project.
+    A stale committed view must fail signoff's rebuilt check (design review, finding 4). No
+    RECT of the pin found fails, so a miss cannot pass for a catch."""
     lines = open(path).read().split("\n")
     inside, moved = False, 0
     for i, line in enumerate(lines):
@@ -32,5 +30,5 @@ def move(path, pin, dx):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     move(sys.argv[1], sys.argv[2], float(sys.argv[3]))

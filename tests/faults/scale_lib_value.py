@@ -1,16 +1,14 @@
-"""Deliberate test bug (fault lib_value_2pct): scales one value of a committed Liberty table.
-
-    python3 tests/faults/scale_lib_value.py LIB CELL FACTOR
-
-The first number of the first cell_rise table of CELL is multiplied by FACTOR in signoff's copy
-of the project; a committed Liberty file that no longer equals the rebuilt one must fail
-rebuilt. It fails if the cell or its table is not found, so a miss cannot pass for a catch.
-"""
+"""Deliberate test bug (fault lib_value_2pct): scales one value of a committed Liberty table."""
 import re
 import sys
 
+USAGE = "usage: python3 tests/faults/scale_lib_value.py LIB CELL FACTOR"
+
 
 def scale(path, cell, factor):
+    """Multiply the first number of the first cell_rise table of cell by factor, in signoff's
+    copy of the project. A committed Liberty file that no longer equals the rebuilt one must
+    fail rebuilt. A cell or table not found fails, so a miss cannot pass for a catch."""
     text = open(path).read()
     start = re.search(rf"^\s*cell \({re.escape(cell)}\) {{", text, re.M)
     if not start:
@@ -28,5 +26,5 @@ def scale(path, cell, factor):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     scale(sys.argv[1], sys.argv[2], float(sys.argv[3]))

@@ -5,13 +5,13 @@ multiplexers and a divider row, drawn by our own generators in Python on klayout
 is one or more bit pitches wide (8 Metal2 tracks, 3.84 um) and one or more slices high
 (10 Metal1 tracks, 4.20 um), with data pins on the router's Metal2 tracks and select and enable
 lines on fixed Metal3 tracks, so that a row of one function shares its controls by abutment.
-The slice template is in docs/slice-template.md; the plan and specification are the project's
+The slice template is in doc/slice-template.md; the plan and specification are the project's
 architecture document.
 
 Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
 tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0) and opal_tap (the slice end), with
 their xschem schematics, LEF views, Liberty at the typical and slow corners from the project's
-own characteriser (docs/characterisation.md), Verilog models and a datasheet. What is not met
+own characteriser (doc/characterisation.md), Verilog models and a datasheet. What is not met
 yet is listed, row by row with its reason, in [signoff/pending](signoff/pending).
 
 ## Set-up and use
@@ -33,7 +33,7 @@ Other targets: `make gds`, `make netlists`, `make lef`, `make extracted` (`signo
 `make reports` (comparison and datasheets, after signoff),
 `make pending` (prints the open items), `make check-ties` (the kit's latch-up rules on each cell
 alone), and `make views`, a developer's step that copies built LEF, Liberty and Verilog views, datasheets and
-reports into the committed folders lef/, lib/, verilog/, datasheets/ and docs/ (CI never runs
+reports into the committed folders lef/, lib/, verilog/, datasheets/ and doc/ (CI never runs
 it, so signoff's rebuilt check and the report test catch a stale committed view).
 
 ## Sign-off
@@ -64,7 +64,7 @@ leaves empty or with an error text.
                   wellties.py
     xschem/       one .sch and .sym per cell: the source of truth for LVS
     benches/      ngspice decks
-    lef/ lib/ verilog/ datasheets/ docs/
+    lef/ lib/ verilog/ datasheets/ doc/
                   committed views and reports (generated files say so in their first lines)
     signoff/      opal.toml, opal.limits.toml (locked copy), pending
     tests/        pytest; tests/cases (inputs written here), tests/faults (planted faults)

@@ -56,3 +56,24 @@ delay or a capacitance that is not positive.
 opal_tap is the slice end. Its Liberty entry holds its area, `dont_use` and `dont_touch`;
 signoff's logic and arcs checks take its stated bench instead (benches/tap_rails.sp, spec row
 tap_rail_current: the DC current from VDD to VSS through the cell, at most 1 pA).
+
+## Second simulations
+
+Two kinds of figure are simulated a second time, by another route, in the tests named below.
+
+| figure | second simulation | result | bound | run |
+|---|---|---|---|---|
+| the kit's sg13g2_mux2_1, A0 to X cell_rise and cell_fall at 0.0186 ns and 0.001 pF, typical corner | the kit cell as `signoff extract` extracts it, in ngspice (tests/test_kit_delay_resim.py) | rise 74.7 ps against the table's 77.8 ps (-4%), fall 99.1 ps against 97.2 ps (+2%) | within 10% | the same deck swept over all 49 points of the kit's typical table came within -7.2% and +5.4% |
+| input capacitance of A0 of opal_mux2_1 and of sg13g2_mux2_1, typical corner | a hand figure from the gate area of the devices on A0 (tests/test_pin_cap_hand.py) | ours 3.14 fF against 5.82 fF by hand (0.54), the kit's 2.78 fF against 5.34 fF (0.52) | Liberty over hand figure from 0.38 to 0.76 | commit afe714c; our own charge over the swing in ngspice (mean of S = 0 and 1, both edges) gave 3.15 fF |
+
+The kit delay's grid point is the one where the kit's rise and fall differ most, fall being 1.25
+times rise. With the edges swapped the figures would be 23% and 27% off, so the 10% bound and
+the test's nearer-edge check each catch a swap, and a factor of 2 fails by far.
+
+The hand figure is Cox W L plus both overlaps, from toxo, epsroxo, toxovo and lov of the kit's
+model cards (pre_layout 0, as extracted), plus the extracted wiring on the pin. A0 of either
+cell gates one sg13_lv_nmos (W 0.74 um) and one sg13_lv_pmos (W 1.0 um), both L 0.13 um. The
+figure runs high. It counts the whole oxide over the whole swing at drawn length, while below
+threshold the channel is depleted and the model's CV length is shorter than drawn: one such
+nmos alone, source and drain grounded, draws 0.94 fF over the swing against 1.95 fF by hand.
+The band is 0.54 times or over 1.41, so a factor of 2 either way (1.08 or 0.27) fails.

@@ -55,8 +55,27 @@ muxes S0 and S1; the static 2:1 cells decode S themselves.
 | opal_tap | 0.25 x 1 (2 sites, 0.96 um) | 4.032 | none: track 1 (x = 0.48) is left for the block's Metal1-to-Metal4 via stack on each rail | run 1 |
 
 opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of its area
-(docs/comparison.md). Its delay, energy and leakage come with the characteriser.
+(doc/comparison.md). Its delay, energy and leakage come with the characteriser.
 
 Run 1: `signoff run signoff/opal.toml` inside `bash .ci/run` (drc, lvs, pex, lef, original and
 abutment pass for both cells; areas are its figures CELL.area_um2), at commit 6963035, pinned to
-2 cores of an 8-core machine (docs/budget.md).
+2 cores of an 8-core machine (doc/budget.md).
+
+### opal_mux2_1
+
+Y = S ? A1 : A0 in one bit pitch by one slice. The schematic has a select inverter s_b = !S,
+two clocked-inverter branches that drive y_b = !(S ? A1 : A0), and an output inverter
+Y = !y_b. Inputs land on gates only.
+
+The devices stand in one NMOS and one PMOS strip, contacted nodes (c) and gates (g) from left
+to right. N: and P: name a gate's net on the NMOS and on the PMOS strip where the two differ. A
+rail node is VSS on the NMOS strip and VDD on the PMOS strip.
+
+```text
+c0 s_b | g1 S | c1 rail | g2 A0 | g3 N:s_b P:S | c2 y_b | g4 N:S P:s_b | g5 A1 | c3 rail | g6 y_b | c4 Y
+```
+
+The gates g3 and g4 take opposite selects on the two strips, so their poly is split. The s_b
+pieces (g3 NMOS, g4 PMOS) are joined by a poly link under the Metal1 of S, and that Metal1 with
+the help of the Metal3 line of S joins g1, g3 PMOS and g4 NMOS. y_b rises to Metal2 on track 4
+(x = 1.92), so no Metal1 column cuts the channel between the strips.
