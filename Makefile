@@ -14,16 +14,18 @@ LOGIC_CELLS := opal_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS   := $(CELLS:%=build/gds/%.gds)
 NETS  := $(CELLS:%=build/xschem/%.spice)
-LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/opal_site.lef
+LEFS  := build/lef/opal_site.lef $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS  := $(CORNERS:%=build/lib/opal_%.lib)
 LIB_TYP := build/lib/opal_typ_1p20V_25C.lib
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK := build/block/opal_dp4
 SIGNOFF_CONFIG := signoff/opal.toml
 REPORT := build/signoff/opal/report.json
 
-.PHONY: all deps cells gds netlists lef extracted char verilog build check-ties signoff reports \
-        test pytest pending select-paths views clean
+.PHONY: all deps cells gds netlists lef extracted char verilog block build check-ties signoff \
+        reports test pytest pending select-paths views clean
 .DELETE_ON_ERROR:
 
 all: build signoff reports pending
@@ -35,7 +37,7 @@ build/.deps: pyproject.toml
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -c "import liberty.parser" 2>/dev/null || $(PYTHON) -m pip install -q liberty-parser
-	@for t in xschem klayout magic netgen ngspice iverilog signoff; do \
+	@for t in xschem klayout magic netgen ngspice iverilog openroad signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Set-up and use)"; exit 1; }; done
 	@touch $@
 
@@ -81,7 +83,31 @@ extracted: $(EXTRACTED)
 char: $(LIBS)
 verilog: $(VERILOG)
 cells: gds netlists lef
-build: cells extracted char verilog
+
+# --- the routed block (architecture section 9) --------------------------------------------
+BLOCK_SRC := block/opal_dp4.toml block/description.py opal_slice/cells/table.py
+
+$(BLOCK).v: $(BLOCK_SRC) block/netlist.py | build/.deps
+	$(PYTHON) -m block.netlist block/opal_dp4.toml --out $@
+
+$(BLOCK)_placed.def $(BLOCK)_params.tcl &: $(BLOCK_SRC) block/place.py opal_slice/template.py $(LEFS)
+	$(PYTHON) -m block.place block/opal_dp4.toml --lef build/lef --out $(BLOCK)_placed.def \
+	  --params $(BLOCK)_params.tcl
+
+# OpenROAD only routes: every component is FIXED, and route.tcl fails on any router violation
+$(BLOCK).odb $(BLOCK).def &: $(BLOCK)_placed.def $(BLOCK)_params.tcl block/route.tcl
+	OPAL_TECH_LEF=$(TECH_LEF) OPAL_CELL_LEFS="$(LEFS)" OPAL_DEF=$(BLOCK)_placed.def \
+	  OPAL_PARAMS=$(BLOCK)_params.tcl OPAL_OUT=$(BLOCK) \
+	  openroad -exit -no_init -threads $(OPAL_JOBS) block/route.tcl > $(BLOCK)_route.log 2>&1 \
+	  || { tail -n 20 $(BLOCK)_route.log; exit 1; }
+	@grep "Number of violations" $(BLOCK)_route.log | tail -n 1
+
+$(BLOCK).gds: $(BLOCK).def $(GDS) $(LEFS) block/stream.py
+	$(PYTHON) -m block.stream $(BLOCK).def --lef $(TECH_LEF) $(LEFS) --gds-dir build/gds \
+	  --top opal_dp4 --out $@
+
+block: $(BLOCK).v $(BLOCK).odb $(BLOCK).gds
+build: cells extracted char verilog block
 
 # --- sign-off and reports ----------------------------------------------------------------
 # signoff empties build/signoff/opal/ on every run: everything after it reads this run's report.

@@ -43,8 +43,9 @@ step of the flow fails loudly or a figure is understated; *low*, a cost or a bud
      - Pins at x = 0.48 i, i = 1..7; the boundary track stays free; the block makes its Metal2
        and Metal4 tracks at 0.48 from a site-grid origin.
      - tests/test_template.py checks every Metal2 pin of ``lef/*.lef`` on a track, with a case 5 nm
-       off that fails. The test over the routed DEF waits for the block: pending
-       project:block:routed.
+       off that fails; tests/test_block.py checks every Metal2 pin of opal_dp4's placed and
+       routed DEF (block/tracks.py), with a block pin and a cell 5 nm off that fail; block/route.tcl
+       fails when the detailed router leaves any violation, and signoff's routed check passes.
    * - 3
      - The xschem export as planned gives no LVS netlist
      - The kit's xschemrc writes into ./simulations with the top level commented out; signoff's

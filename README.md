@@ -11,8 +11,10 @@ architecture document.
 Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
 tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0) and opal_tap (the slice end), with
 their xschem schematics, LEF views, Liberty at the typical and slow corners from the project's
-own characteriser (doc/characterisation.md), Verilog models and a datasheet. What is not met
-yet is listed, row by row with its reason, in [signoff/pending](signoff/pending).
+own characteriser (doc/characterisation.md), Verilog models and a datasheet; and the routed
+block opal_dp4, two rows of four opal_mux2_1 placed by the project's datapath placer and routed
+by OpenROAD, which signoff's routed check judges in its DRC and LVS. What is not met yet is
+listed, row by row with its reason, in [signoff/pending](signoff/pending).
 
 ## Set-up and use
 
@@ -23,18 +25,19 @@ Two commands do all the set-up a fresh machine needs:
 
 `make` installs the Python packages it imports (klayout, pytest, liberty-parser) when they are
 missing. It needs these tools on PATH, as the project's machines have them: KLayout, xschem,
-Magic, Netgen, ngspice, Icarus Verilog and `signoff`, and the kit ihp-sg13g2 under `$PDK_ROOT`
+Magic, Netgen, ngspice, Icarus Verilog, OpenROAD and `signoff`, and the kit ihp-sg13g2 under `$PDK_ROOT`
 (default /opt/pdk). CI runs
 `.ci/run`, which installs the apt and pip packages the project uses and calls `make test` with
 an empty HOME.
 
 Other targets: `make gds`, `make netlists`, `make lef`, `make extracted` (`signoff extract`),
 `make char` (Liberty, about 30 s a run of 49 grid points), `make verilog`, `make signoff`,
-`make reports` (comparison and datasheets, after signoff),
-`make pending` (prints the open items), `make check-ties` (the kit's latch-up rules on each cell
-alone), and `make views`, a developer's step that copies built LEF, Liberty and Verilog views, datasheets and
-reports into the committed folders lef/, lib/, verilog/, datasheets/ and doc/ (CI never runs
-it, so signoff's rebuilt check and the report test catch a stale committed view).
+`make block` (the routed block in build/block/: netlist, placed DEF, OpenROAD's database and
+DEF, GDS), `make reports` (comparison and datasheets, after signoff), `make pending` (prints the
+open items), `make check-ties` (the kit's latch-up rules on each cell alone), and `make views`,
+a developer's step that copies built LEF, Liberty and Verilog views, datasheets and reports into
+the committed folders lef/, lib/, verilog/, datasheets/ and doc/ (CI never runs it, so
+signoff's rebuilt check and the report test catch a stale committed view).
 
 ## Sign-off
 
@@ -62,6 +65,8 @@ leaves empty or with an error text.
                   char/ (characteriser), logic.py (cell functions), libread.py (Liberty reader),
                   views/ (xschem export, LEF, Verilog, datasheets), compare/ (kit comparison),
                   wellties.py
+    block/        opal_dp4.toml (the block by rows), netlist.py, place.py (datapath placer),
+                  route.tcl (OpenROAD), stream.py (GDS), tracks.py (Metal2 pins on the tracks)
     xschem/       one .sch and .sym per cell: the source of truth for LVS
     benches/      ngspice decks
     lef/ lib/ verilog/ datasheets/ doc/
