@@ -25,7 +25,7 @@ SIGNOFF_CONFIG := signoff/opal.toml
 REPORT := build/signoff/opal/report.json
 
 .PHONY: all deps cells gds netlists lef extracted char verilog block build check-ties signoff \
-        reports test pytest pending select-paths views clean
+        reports test pytest pending select-paths views compare-block clean
 .DELETE_ON_ERROR:
 
 all: build signoff reports pending
@@ -145,6 +145,16 @@ test: build pytest check-ties signoff reports
 	@$(MAKE) --no-print-directory pending
 
 # --- developer's steps -------------------------------------------------------------------
+# the block beside the same function in the kit's cells, through ORFS (not in CI)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+COMPARE_CORES ?= 4
+
+compare-block: $(BLOCK).odb $(BLOCK).gds $(LIB_TYP) $(LEFS)
+	$(PYTHON) -m block.compare --block $(BLOCK) --lib $(LIB_TYP) --lef-dir build/lef \
+	  --cores $(COMPARE_CORES) --out build/compare_block/block.md
+	cp build/compare_block/block.md doc/block.md
+
 # Generators write only under build/. views copies into the committed folders, whose lef/,
 # lib/ and verilog/ signoff's [[rebuilt]] compares with fresh builds. CI never runs it.
 views: build reports

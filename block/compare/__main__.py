@@ -170,8 +170,8 @@ def compare(args):
     orfs_log = os.path.join(work, "orfs.log")
     if args.reuse_orfs:
         need_file(orfs_log, "log of the earlier ORFS run")
-        orfs_note = (f"reused, not run again: ORFS results of "
-                     f"{time.strftime('%Y-%m-%d %H:%M', time.localtime(os.path.getmtime(orfs_log)))}")
+        made = time.strftime("%Y-%m-%d %H:%M", time.localtime(os.path.getmtime(orfs_log)))
+        orfs_note = f"reused, not run again: ORFS results of {made}"
     else:
         shutil.rmtree(orfs_work, ignore_errors=True)
         print(f"compare-block: ORFS on {KIT_DESIGN}, NUM_CORES={args.cores} (log {rel(orfs_log)})")
@@ -199,7 +199,8 @@ def compare(args):
         run(command, log, f"measure.tcl on {rel(design_odb)}", MEASURE_TIMEOUT, env=env)
         need_file(spef, f"SPEF of {name}")
         measures[side] = report.parse_measure(log)
-        runs.append((f"measure {side}", f"figures and worst path of {rel(design_odb)}",
+        runs.append((f"measure {side}", f"figures, SPEF and worst path of {rel(design_odb)}, "
+                     "with the Liberty, SDC and rules above",
                      f"MEASURE_ODB={rel(design_odb)} openroad -exit -no_init -threads "
                      f"{args.cores} block/compare/measure.tcl", f"{rel(log)}, {rel(spef)}"))
     report.check_annotation(measures["ours"], shared)

@@ -368,8 +368,9 @@ def render(ours, kit, context):
         f"The kit's is {kit.design} (block/compare/opal_dp4_kit.v), which ORFS on the platform "
         f"ihp-sg13g2 synthesised to {kit_cells}, then placed and routed with "
         f"block/compare/config.mk: core utilisation {context['utilisation']} %, ports "
-        f"{'buffered' if context['buffered'] else 'not buffered, as ours'}, signals on {context['layers']}, a power grid built as ours "
-        "(block/compare/pdn.tcl).",
+        f"{'buffered' if context['buffered'] else 'not buffered, as ours'}, "
+        f"signals on {context['layers']}, a power grid built as ours "
+        "(block/compare/pdn.tcl), and its pins where ORFS's pin placer put them.",
         "",
         "## Area and wiring",
         "",

@@ -33,7 +33,8 @@ an empty HOME.
 Other targets: `make gds`, `make netlists`, `make lef`, `make extracted` (`signoff extract`),
 `make char` (Liberty, about 30 s a run of 49 grid points), `make verilog`, `make signoff`,
 `make block` (the routed block in build/block/: netlist, placed DEF, OpenROAD's database and
-DEF, GDS), `make reports` (comparison and datasheets, after signoff), `make pending` (prints the
+DEF, GDS), `make compare-block` (the same function from the kit's cells through ORFS, and
+doc/block.md beside ours; not in CI), `make reports` (comparison and datasheets, after signoff), `make pending` (prints the
 open items), `make check-ties` (the kit's latch-up rules on each cell alone), and `make views`,
 a developer's step that copies built LEF, Liberty and Verilog views, datasheets and reports into
 the committed folders lef/, lib/, verilog/, datasheets/ and doc/ (CI never runs it, so
@@ -66,7 +67,8 @@ leaves empty or with an error text.
                   views/ (xschem export, LEF, Verilog, datasheets), compare/ (kit comparison),
                   wellties.py
     block/        opal_dp4.toml (the block by rows), netlist.py, place.py (datapath placer),
-                  route.tcl (OpenROAD), stream.py (GDS), tracks.py (Metal2 pins on the tracks)
+                  route.tcl (OpenROAD), stream.py (GDS), tracks.py (Metal2 pins on the tracks),
+                  compare/ (the kit's block through ORFS, doc/block.md)
     xschem/       one .sch and .sym per cell: the source of truth for LVS
     benches/      ngspice decks
     lef/ lib/ verilog/ datasheets/ doc/
