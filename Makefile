@@ -9,8 +9,8 @@ export PDK := ihp-sg13g2
 OPAL_JOBS ?= $(shell nproc)
 export OPAL_JOBS
 
-CELLS := opal_mux2_1 opal_tap
-LOGIC_CELLS := opal_mux2_1
+CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1 opal_tap
+LOGIC_CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS   := $(CELLS:%=build/gds/%.gds)
 NETS  := $(CELLS:%=build/xschem/%.spice)

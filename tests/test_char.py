@@ -227,3 +227,70 @@ def test_grid_is_the_kits_delay_template():
 
 def test_when_text_is_libertys():
     assert logic.when({"A0": 0, "A1": 1}) == "!A0&A1"
+
+
+# three-state outputs
+
+def test_einvn_enable_plan():
+    plans = arcs.plan(CELLS["opal_einvn_1"])
+    data = [p for p in plans if isinstance(p, arcs.ArcPlan)]
+    (enable,) = [p for p in plans if isinstance(p, arcs.EnablePlan)]
+    assert [(p.related, p.sense) for p in data] == [("A", "negative_unate")]
+    assert data[0].sides[0].values == (("TE_B", 0),)
+    assert (enable.related, enable.level) == ("TE_B", 0)
+    assert [(s.values, s.driven) for s in enable.sides] == [((("A", 0),), 1), ((("A", 1),), 0)]
+
+
+def enable_results(k_values):
+    """Results of an enable plan of one point: {side: (delay, disable time)}."""
+    found = {}
+    for k, (d1, t_off) in k_values.items():
+        found[f"leak{k}_off"] = [-1e-10]
+        found[f"leak{k}_on"] = [-1e-10]
+        e1 = 1.2 if k == 0 else 0.0
+        for j in (0, 1):
+            found[f"{k}_0_{j}"] = [d1, 3e-11, -20e-15, e1, 1e-9, 2e-9]
+        found[f"off{k}_0"] = [1e-5, 1.0e-10, 1.0e-10 + t_off]
+    return found
+
+
+ENABLE = arcs.EnablePlan("TE_B", "Z", 0, (arcs.EnableSide((("A", 0),), 1),
+                                         arcs.EnableSide((("A", 1),), 0)))
+
+
+def test_enable_rise_is_the_side_that_drives_one_and_disable_swaps_the_edges():
+    found = enable_results({0: (1e-10, 5e-12), 1: (2e-10, 4.5e-11)})
+    enable, disable = tables.enable_tables(ENABLE, found, TYP, [0.1], [0.01, 0.02], THRESHOLDS)
+    assert (enable.kind, enable.sense) == ("three_state_enable", "negative_unate")
+    assert (disable.kind, disable.sense) == ("three_state_disable", "positive_unate")
+    assert enable.tables["cell_rise"] == [[pytest.approx(0.1), pytest.approx(0.1)]]
+    # the second load adds 10 fF of C V^2 to subtract on the rise
+    assert enable.tables["cell_fall"] == [[pytest.approx(0.2), pytest.approx(0.2)]]
+    # disabling the side that drives 1 is 1 to Z, a fall table; the load does not matter
+    assert disable.tables["cell_fall"] == [[pytest.approx(0.005), pytest.approx(0.005)]]
+    assert disable.tables["cell_rise"] == [[pytest.approx(0.045), pytest.approx(0.045)]]
+    assert disable.tables["rise_transition"] == disable.tables["cell_rise"]
+    # 24 fJ from VDD, less leakage over 1 ns, less 10 fF x 1.44 V2 on the rise only
+    assert enable.energy["rise_power"][0][0] == pytest.approx((24e-15 - 0.12e-18 - 14.4e-15) * 1e12)
+    assert enable.energy["rise_power"][0][1] == pytest.approx((24e-15 - 0.12e-18 - 28.8e-15) * 1e12)
+    assert enable.energy["fall_power"][0][0] == pytest.approx((24e-15 - 0.12e-18) * 1e12)
+
+
+def test_enable_before_the_edge_or_without_current_fails():
+    ramp = spice.Ramp(0.1, THRESHOLDS).full_ns * 1e-9
+    found = enable_results({0: (-ramp * 0.99, 5e-12), 1: (2e-10, 4.5e-11)})
+    tables.enable_tables(ENABLE, found, TYP, [0.1], [0.01], THRESHOLDS)
+    found = enable_results({0: (-ramp * 1.01, 5e-12), 1: (2e-10, 4.5e-11)})
+    with pytest.raises(tables.TableError, match="before the edge"):
+        tables.enable_tables(ENABLE, found, TYP, [0.1], [0.01], THRESHOLDS)
+    found = enable_results({0: (1e-10, 5e-12), 1: (2e-10, 4.5e-11)})
+    found["off1_0"][0] = 0.0
+    with pytest.raises(tables.TableError, match="drives no current"):
+        tables.enable_tables(ENABLE, found, TYP, [0.1], [0.01], THRESHOLDS)
+
+
+def test_output_capacitance_is_charge_over_swing():
+    found = {"outcap_0": [-2.4e-15, 2.4e-15], "outcap_1": [-2.4e-15, 2.4e-15]}
+    assert tables.output_capacitance(found, 2, 1.2) == (pytest.approx(2e-3), pytest.approx(2e-3))
+    with pytest.raises(tables.TableError, match="outcap_1"):
+        tables.output_capacitance({"outcap_0": [-1e-15, 1e-15]}, 2, 1.2)

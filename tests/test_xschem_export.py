@@ -20,6 +20,8 @@ from opal_slice.views import xschem_export  # noqa: E402
 CASES = REPO / "tests" / "cases"
 PINS = {
     "opal_mux2_1": ["A0", "A1", "S", "Y", "VDD", "VSS"],
+    "opal_mux2i_1": ["A0", "A1", "S", "Y", "VDD", "VSS"],
+    "opal_einvn_1": ["A", "TE_B", "Z", "VDD", "VSS"],
     "opal_tap": ["VDD", "VSS"],
 }
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"

@@ -47,12 +47,12 @@ CELLS = {
         "opal_mux2i_1", "Y = !(S ? A1 : A0)",
         (Pin("A0", "input", "Metal2"), Pin("A1", "input", "Metal2"), Pin("S", "input", "Metal3"),
          Pin("Y", "output", "Metal2"), VDD, VSS),
-        compared_with=("sg13g2_mux2_1", "sg13g2_inv_1")),
+        compared_with=("sg13g2_mux2_1", "sg13g2_inv_1"), built=True),
     "opal_einvn_1": Cell(
         "opal_einvn_1", "Z = TE_B ? 1'bz : !A",
         (Pin("A", "input", "Metal2"), Pin("TE_B", "input", "Metal3"), Pin("Z", "output", "Metal2"),
          VDD, VSS),
-        kind="tristate", compared_with=("sg13g2_einvn_2",)),
+        kind="tristate", compared_with=("sg13g2_einvn_2",), built=True),
     "opal_ebufn_4": Cell(
         "opal_ebufn_4", "Z = TE_B ? 1'bz : A",
         (Pin("A", "input", "Metal2"), Pin("TE_B", "input", "Metal3"), Pin("Z", "output", "Metal2"),

@@ -37,6 +37,20 @@ def jobs_of(names, corners, netlist_dir, work):
             netlist = os.path.join(netlist_dir, f"{name}.spice")
             folder = os.path.join(work, corner.name, name)
             for plan in arcs.plan(cell):
+                if isinstance(plan, arcs.EnablePlan):
+                    deck, keys = spice.enable_deck(cell, corner, plan, netlist, slews, loads,
+                                                   thresholds)
+                    jobs.append(((corner.name, name, "enable", plan), deck, keys,
+                                 os.path.join(folder, f"{plan.related}_{plan.output}_enable")))
+                    deck, keys = spice.disable_deck(cell, corner, plan, netlist, slews,
+                                                    thresholds)
+                    jobs.append(((corner.name, name, "disable", plan), deck, keys,
+                                 os.path.join(folder, f"{plan.related}_{plan.output}_disable")))
+                    deck, keys = spice.output_cap_deck(cell, corner, netlist, slews[1],
+                                                       thresholds, plan)
+                    jobs.append(((corner.name, name, "outcap", plan), deck, keys,
+                                 os.path.join(folder, f"{plan.output}_off")))
+                    continue
                 deck, keys = spice.arc_deck(cell, corner, plan, netlist, slews, loads, thresholds)
                 jobs.append(((corner.name, name, "arc", plan),
                              deck, keys, os.path.join(folder, f"{plan.related}_{plan.output}")))
@@ -66,7 +80,8 @@ def run_all(jobs, workers):
                 failures.append(f"{key[0]} {key[1]} {key[2]}: {exc}")
                 continue
             results[key] = found
-            what = f"{key[3].related} -> {key[3].output}" if key[3] else "pins and leakage"
+            what = (f"{key[3].related} -> {key[3].output} ({key[2]})" if key[3]
+                    else "pins and leakage")
             print(f"char: {key[0]} {key[1]} {what}: {len(found)} results in {seconds:.1f} s",
                   flush=True)
     if failures:
@@ -88,8 +103,17 @@ def write(names, corners, results, lef_dir, out, source):
             if not cell.function:
                 lines += liberty.physical_cell(name, area)
                 continue
-            arc_tables = []
+            arc_tables, output_caps = [], {}
             for plan in arcs.plan(cell):
+                if isinstance(plan, arcs.EnablePlan):
+                    found = dict(results[(corner.name, name, "enable", plan)])
+                    found.update(results[(corner.name, name, "disable", plan)])
+                    arc_tables += tables.enable_tables(plan, found, corner, slews, loads,
+                                                       thresholds)
+                    others = len(arcs.inputs_of(cell)) - 1
+                    output_caps[plan.output] = tables.output_capacitance(
+                        results[(corner.name, name, "outcap", plan)], 2 ** others, corner.vdd)
+                    continue
                 found = results[(corner.name, name, "arc", plan)]
                 per_side = [tables.side_tables(plan, k, found, corner, slews, loads, derate)
                             for k in range(len(plan.sides))]
@@ -98,7 +122,8 @@ def write(names, corners, results, lef_dir, out, source):
             inputs = arcs.inputs_of(cell)
             caps = tables.pin_capacitance(pins, inputs, corner.vdd)
             leak = tables.leakage(pins, inputs)
-            lines += liberty.logic_cell(cell, area, caps, leak, arc_tables, slews, loads)
+            lines += liberty.logic_cell(cell, area, caps, leak, arc_tables, slews, loads,
+                                        output_caps)
         lines.append("}")
         path = os.path.join(out, f"opal_{corner.name}.lib")
         with open(path, "w") as f:

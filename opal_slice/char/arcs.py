@@ -43,11 +43,35 @@ def inputs_of(cell):
     return [p.name for p in cell.pins if p.direction == "input"]
 
 
+@dataclass(frozen=True)
+class EnableSide:
+    """Values of the other inputs, and the level the output is driven to once enabled."""
+    values: tuple
+    driven: int
+
+    @property
+    def when(self):
+        return logic.when(dict(self.values))
+
+
+@dataclass(frozen=True)
+class EnablePlan:
+    """The enable and disable arcs of a three-state output from its enable input."""
+    related: str
+    output: str
+    level: int           # the enable input's level that drives the output
+    sides: tuple         # EnableSide, one for each level the output is driven to
+
+
 def plan(cell):
-    """Every (input, output) pair of a static cell with its side states, in pin order."""
+    """Every (input, output) pair of a cell with its side states, in pin order.
+
+    A pair whose output follows the input is an ArcPlan; an input that turns a three-state
+    output on and off is an EnablePlan, with one side state for each driven level.
+    """
     if not cell.function:
         return []
-    if cell.kind not in ("static",):
+    if cell.kind not in ("static", "tristate"):
         raise ArcError(f"{cell.name}: arcs of kind {cell.kind} are not built yet")
     functions = logic.outputs(cell.function)
     names = inputs_of(cell)
@@ -59,16 +83,26 @@ def plan(cell):
                            "which are not inputs of the cell")
         for related in names:
             others = [n for n in names if n != related]
-            sides = []
+            sides, enables = [], {}
             for env in logic.vectors(others):
                 low = logic.evaluate(node, {**env, related: 0})
                 high = logic.evaluate(node, {**env, related: 1})
                 if low == high:
                     continue
+                values = tuple((n, env[n]) for n in others)
+                if logic.Z in (low, high):
+                    level, driven = (1, high) if low == logic.Z else (0, low)
+                    enables.setdefault(level, {}).setdefault(driven, values)
+                    continue
                 sense = "positive_unate" if high == 1 else "negative_unate"
-                sides.append(Side(tuple((n, env[n]) for n in others), sense))
+                sides.append(Side(values, sense))
             if sides:
                 plans.append(ArcPlan(related, output, tuple(sides)))
+            for level, by_driven in sorted(enables.items()):
+                if set(by_driven) != {0, 1}:
+                    raise ArcError(f"{cell.name}: {related} enables {output} to one level only")
+                plans.append(EnablePlan(related, output, level, tuple(
+                    EnableSide(by_driven[d], d) for d in (1, 0))))
     return plans
 
 

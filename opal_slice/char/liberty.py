@@ -86,7 +86,7 @@ def physical_cell(name, area):
     ]
 
 
-def logic_cell(cell, area, caps, leakage, arc_tables, slews, loads):
+def logic_cell(cell, area, caps, leakage, arc_tables, slews, loads, output_caps=None):
     functions = logic.outputs(cell.function)
     mean_leakage = sum(v for _, v in leakage) / len(leakage)
     lines = [f"  cell ({cell.name}) {{", f"    area : {_num(area)};",
@@ -101,7 +101,11 @@ def logic_cell(cell, area, caps, leakage, arc_tables, slews, loads):
                       f'      function : "{logic.liberty(node)}";']
             three = logic.three_state(node)
             if three:
-                lines.append(f'      three_state : "{three}";')
+                rise, fall = (output_caps or {})[pin.name]
+                lines += [f'      three_state : "{three}";',
+                          f"      capacitance : {_num((rise + fall) / 2)};",
+                          f"      rise_capacitance : {_num(rise)};",
+                          f"      fall_capacitance : {_num(fall)};"]
             lines.append(f"      max_capacitance : {_num(loads[-1])};")
             for arc in arc_tables:
                 if arc.output == pin.name:
@@ -127,22 +131,26 @@ def _timing(arc):
         condition = " && ".join(f"{n[1:]} == 1'b0" if n.startswith("!") else f"{n} == 1'b1"
                                 for n in arc.when.split("&"))
         lines.append(f'        sdf_cond : "{condition}";')
-    lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+    lines += [f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
     if arc.when:
         lines.append(f'        when : "{arc.when}";')
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += [f"        {name} ({DELAY_TEMPLATE}) {{",
-                  _values(arc.tables[name], "          "), "        }"]
+        if name in arc.tables:
+            lines += [f"        {name} ({DELAY_TEMPLATE}) {{",
+                      _values(arc.tables[name], "          "), "        }"]
     lines.append("      }")
     return lines
 
 
 def _power(arc):
+    if not arc.energy:
+        return []
     lines = ["      internal_power () {", f'        related_pin : "{arc.related}";']
     if arc.when:
         lines.append(f'        when : "{arc.when}";')
     for name in ("rise_power", "fall_power"):
-        lines += [f"        {name} ({POWER_TEMPLATE}) {{",
-                  _values(arc.energy[name], "          "), "        }"]
+        if name in arc.energy:
+            lines += [f"        {name} ({POWER_TEMPLATE}) {{",
+                      _values(arc.energy[name], "          "), "        }"]
     lines.append("      }")
     return lines

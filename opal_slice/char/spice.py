@@ -34,8 +34,11 @@ class Ramp:
 
 
 def settle_ns(load_pf):
-    """Time after an input ramp in which an x1 output settles to well within 1% of its rail."""
-    return 0.5 + 30.0 * load_pf
+    """Time after an input ramp in which an x1 output settles to within 1% of its rail.
+
+    A stack of two x1 devices at the slow corner needs about 45 ns/pF to get there.
+    """
+    return 0.5 + 60.0 * load_pf
 
 
 def max_step_ns(ramp, load_pf):
@@ -75,13 +78,14 @@ def instance(cell, loads=None):
     return lines
 
 
-def pulse(name, ramp, window_ns, vdd):
-    """Input rises at START_NS and falls one window later."""
+def pulse(name, ramp, window_ns, vdd, first="rise"):
+    """An input edge at START_NS and the opposite edge one window later."""
     t0 = START_NS
     t1 = t0 + ramp.full_ns
     t2 = t0 + window_ns
     t3 = t2 + ramp.full_ns
-    points = [0, 0, t0 * 1e-9, 0, t1 * 1e-9, vdd, t2 * 1e-9, vdd, t3 * 1e-9, 0]
+    low, high = (0, vdd) if first == "rise" else (vdd, 0)
+    points = [0, low, t0 * 1e-9, low, t1 * 1e-9, high, t2 * 1e-9, high, t3 * 1e-9, low]
     return f"alter @v_{name}[pwl] = [ {' '.join(f'{p:.6g}' for p in points)} ]", t2
 
 
@@ -135,6 +139,144 @@ def arc_deck(cell, corner, plan, netlist, slews, loads, thresholds):
                 ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", keys
+
+
+def enable_deck(cell, corner, plan, netlist, slews, loads, thresholds):
+    """One run for the enable input of a three-state output: enable, then disable, each point.
+
+    Before the enable edge a switch holds the output at the rail opposite to the level it is
+    driven to, and lets go 10 ps before the edge, so that the enabled output starts at the
+    other rail.
+    """
+    vdd = corner.vdd
+    out = plan.output
+    lines = header(f"{cell.name} {plan.related} enables {out} at {corner.name}", corner, netlist)
+    lines += instance(cell)
+    lines += [f"v_hold hold 0 dc 0", f"v_release release 0 pwl(0 1 {START_NS / 2:g}n 1 "
+              f"{START_NS / 2 + 0.001:g}n 0)", f"s_hold {out} hold release 0 hold_switch",
+              ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
+    lines += [".control", "set num_threads=1", f"save v({plan.related}) v({out}) i(vdd)"]
+    mid = thresholds["input_threshold_pct_rise"] / 100 * vdd
+    out_mid = thresholds["output_threshold_pct_rise"] / 100 * vdd
+    low = thresholds["slew_lower_threshold_pct_rise"] / 100 * vdd
+    high = thresholds["slew_upper_threshold_pct_rise"] / 100 * vdd
+    enable_edge = "rise" if plan.level == 1 else "fall"
+    disable_edge = "fall" if plan.level == 1 else "rise"
+    keys = {}
+    for k, side in enumerate(plan.sides):
+        for name, value in side.values:
+            lines.append(f"alter @v_{name}[dc] = {vdd * value:g}")
+            lines.append(f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+        out_edge = "rise" if side.driven else "fall"
+        for state, level in (("off", 1 - plan.level), ("on", plan.level)):
+            keys[f"leak{k}_{state}"] = 1
+            lines += [f"alter @v_{plan.related}[dc] = {vdd * level:g}", "op", "let leak = i(vdd)",
+                      f"echo \"opal leak{k}_{state} $&leak\"", "destroy all"]
+        lines += [f"alter @v_hold[dc] = {vdd * (1 - side.driven):g}",
+                  f"alter @v_{plan.related}[dc] = {vdd * (1 - plan.level):g}"]
+        for i, slew in enumerate(slews):
+            ramp = Ramp(slew, thresholds)
+            for j, load in enumerate(loads):
+                window = ramp.full_ns + settle_ns(load)
+                alter, t2 = pulse(plan.related, ramp, window, vdd, enable_edge)
+                stop = t2 + window
+                key = f"{k}_{i}_{j}"
+                keys[key] = 6
+                lines += [
+                    f"alter c_{out} = {load * 1e-12:.6g}",
+                    alter,
+                    f"tran {max_step_ns(ramp, load):.4g}n {stop + START_NS:.6g}n 0 "
+                    f"{max_step_ns(ramp, load):.4g}n",
+                    _delay("d1", plan.related, enable_edge, out, out_edge, mid, out_mid),
+                    _slew("s1", out, out_edge, low, high),
+                    f"meas tran q1 integ i(vdd) from=0 to={t2:.6g}n",
+                    f"meas tran e1 find v({out}) at={t2:.6g}n",
+                    f"echo \"opal {key} $&d1 $&s1 $&q1 $&e1 "
+                    f"{t2 * 1e-9:.6g} {stop * 1e-9:.6g}\"",
+                    "destroy all",
+                ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", keys
+
+
+def disable_deck(cell, corner, plan, netlist, slews, thresholds):
+    """One run for the disable arcs of a three-state output, each input slew.
+
+    The output is held at half VDD by an ideal source while the cell drives it; the delay runs
+    from the enable input's 50% crossing to the moment the current the cell drives into that
+    source falls to a tenth of its value before the edge. It does not depend on the load.
+    """
+    vdd = corner.vdd
+    out = plan.output
+    lines = header(f"{cell.name} {plan.related} disables {out} at {corner.name}", corner,
+                   netlist)
+    lines += [f"v_{out} {out} 0 dc {vdd / 2:g}" if line.startswith(f"c_{out} ") else line
+              for line in instance(cell)]
+    lines += [".control", "set num_threads=1", f"save v({plan.related}) i(v_{out})"]
+    mid = thresholds["input_threshold_pct_rise"] / 100 * vdd
+    disable_edge = "fall" if plan.level == 1 else "rise"
+    keys = {}
+    for k, side in enumerate(plan.sides):
+        for name, value in side.values:
+            lines.append(f"alter @v_{name}[dc] = {vdd * value:g}")
+            lines.append(f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+        lines.append(f"alter @v_{plan.related}[dc] = {vdd * plan.level:g}")
+        for i, slew in enumerate(slews):
+            ramp = Ramp(slew, thresholds)
+            window = ramp.full_ns + settle_ns(0.001)
+            alter, t2 = pulse(plan.related, ramp, window, vdd, disable_edge)
+            key = f"off{k}_{i}"
+            keys[key] = 3
+            lines += [
+                alter,
+                f"tran {max_step_ns(ramp, 0.001):.4g}n {t2:.6g}n 0 {max_step_ns(ramp, 0.001):.4g}n",
+                f"meas tran i0 find i(v_{out}) at={START_NS:.6g}n",
+                f"meas tran t_in when v({plan.related})={mid:.6g} {disable_edge}=1",
+                "let tenth = i0 / 10",
+                f"meas tran t_off when i(v_{out})=$&tenth td={START_NS:.6g}n cross=1",
+                f"echo \"opal {key} $&i0 $&t_in $&t_off\"",
+                "destroy all",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", keys
+
+
+def output_cap_deck(cell, corner, netlist, slew, thresholds, plan):
+    """Charge a disabled three-state output takes over a swing, each state of the other inputs."""
+    vdd = corner.vdd
+    out = plan.output
+    lines = header(f"{cell.name} {out} with the driver off at {corner.name}", corner, netlist)
+    lines += [f"v_{out} {out} 0 dc 0 pwl(0 0 1 0)" if line.startswith(f"c_{out} ") else line
+              for line in instance(cell)]
+    lines += [".control", "set num_threads=1", f"save v({out}) i(v_{out})",
+              f"alter @v_{plan.related}[dc] = {vdd * (1 - plan.level):g}",
+              f"alter @v_{plan.related}[pwl] = [ 0 {vdd * (1 - plan.level):g} 1 "
+              f"{vdd * (1 - plan.level):g} ]"]
+    ramp = Ramp(slew, thresholds)
+    window = ramp.full_ns + settle_ns(0.001)
+    keys = {}
+    others = [n for n in _inputs(cell) if n != plan.related]
+    for k, env in enumerate(_vectors(others)):
+        key = f"outcap_{k}"
+        keys[key] = 2
+        for name in others:
+            value = vdd * env[name]
+            lines.append(f"alter @v_{name}[dc] = {value:g}")
+            lines.append(f"alter @v_{name}[pwl] = [ 0 {value:g} 1 {value:g} ]")
+        alter, t2 = pulse(out, ramp, window, vdd)
+        stop = t2 + window
+        lines += [alter,
+                  f"tran {max_step_ns(ramp, 0.001):.4g}n {stop + START_NS:.6g}n 0 "
+                  f"{max_step_ns(ramp, 0.001):.4g}n",
+                  f"meas tran q1 integ i(v_{out}) from=0 to={t2:.6g}n",
+                  f"meas tran q2 integ i(v_{out}) from={t2:.6g}n to={stop:.6g}n",
+                  f"echo \"opal {key} $&q1 $&q2\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", keys
+
+
+def _inputs(cell):
+    return [p.name for p in cell.pins if p.direction == "input"]
 
 
 def _delay(name, pin, pin_edge, output, out_edge, mid, out_mid):

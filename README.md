@@ -9,10 +9,11 @@ The slice template is in doc/slice-template.md; the plan and specification are t
 architecture document.
 
 Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
-tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0) and opal_tap (the slice end), with
-their xschem schematics, LEF views, Liberty at the typical and slow corners from the project's
-own characteriser (doc/characterisation.md), Verilog models and a datasheet; and the routed
-block opal_dp4, two rows of four opal_mux2_1 placed by the project's datapath placer and routed
+tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0), opal_mux2i_1 (its inverse),
+opal_einvn_1 (a three-state inverter) and opal_tap (the slice end), with their xschem
+schematics, LEF views, Liberty at the typical and slow corners from the project's own
+characteriser (doc/characterisation.md), Verilog models and datasheets; and the routed block
+opal_dp4, a row of four of each logic cell placed by the project's datapath placer and routed
 by OpenROAD, which signoff's routed check judges in its DRC and LVS. What is not met yet is
 listed, row by row with its reason, in [signoff/pending](signoff/pending).
 

@@ -42,14 +42,33 @@ the core count) shares the cores; each run has its own folder under build/char/C
 | leakage | power of all sources (VDD and the input drivers) at the operating point, each input state |
 
 Each input rises at 0.02 ns and falls one window later. A window is the input ramp plus
-0.5 ns + 30 ns/pF times the load, after which the output must lie within 1% of its rail, or
-the run fails. The largest time step is a twentieth of the fastest output edge expected at the
+0.5 ns + 60 ns/pF times the load, after which the output must lie within 1% of its rail, or
+the run fails (a stack of two x1 devices at the slow corner needs about 45 ns/pF). The largest time step is a twentieth of the fastest output edge expected at the
 point (at least 0.02 ns + 4 ns/pF times the load, and a seventieth of the input ramp). Only the
 probed nodes are saved and each point ends with `destroy all`, so memory stays flat.
 
 A run that cannot finish fails the whole characterisation, naming it: a missing netlist, model
 or compiled model, an ngspice error, a measure that failed, an output that did not settle, a
 delay or a capacitance that is not positive.
+
+## Three-state outputs
+
+An input that turns an output on and off (TE_B of opal_einvn_1) gets an enable arc and a
+disable arc in place of a combinational one, in their own runs.
+
+| quantity | how it is measured |
+|---|---|
+| enable delay (timing_type three_state_enable) | before the edge a switch holds the output at the rail opposite to the level it will be driven to and lets go 10 ps before the edge; the enable input's 50% crossing to the output's 50% crossing, with the load of the grid point. cell_rise is the state that drives 1 (for opal_einvn_1, A = 0), cell_fall the state that drives 0 |
+| enable transition | the output from 20% to 80% after the enable edge |
+| disable delay (three_state_disable) | the output held at VDD/2 by an ideal source while the cell drives it; the enable input's 50% crossing to the moment the current the cell drives into that source falls to a tenth of its value before the edge. cell_rise is 0 to Z (disabling a cell that drives 0), cell_fall 1 to Z. It does not depend on the load, so each row repeats one value; the transition tables repeat the delay, as the kit's libraries do, since OpenSTA wants one with each delay |
+| energy of the enable input | energy from VDD over the enable window, less leakage and C V^2 of the load on a rise |
+| output capacitance (pin Z) | charge drawn from a source driving the disabled output over a rising and a falling edge, over the swing; mean over the states of the other inputs |
+
+A slow enable edge may turn the output on before it crosses 50% itself, so an enable delay may
+be negative (opal_einvn_1 at 2.5 ns and 1 fF); one that comes before the edge starts fails the
+run. signoff's arcs check re-simulates the enable arcs and says in its notes that it does not
+simulate three_state_disable: the disable delays and the output capacitance have tests of
+their own (second simulations, below).
 
 ## Cells without logic
 

@@ -53,6 +53,8 @@ muxes S0 and S1; the static 2:1 cells decode S themselves.
 |---|---|---|---|---|
 | opal_mux2_1 | 1 x 1 | 16.128 | 2 (A0), 3 (S drop, y 1.68 to 2.45), 4 (inner node y_b), 5 (S drop below y 1.83, A1 above y 2.30), 7 (Y); tracks 1 and 6 free | run 1 |
 | opal_tap | 0.25 x 1 (2 sites, 0.96 um) | 4.032 | none: track 1 (x = 0.48) is left for the block's Metal1-to-Metal4 via stack on each rail | run 1 |
+| opal_mux2i_1 | 1 x 1 | 16.128 | 3 (A0 y 0.24 to 1.295, S drop y 1.535 to 2.595), 4 (Y), 6 (A1); tracks 1, 2, 5 and 7 free | run 2 |
+| opal_einvn_1 | 1 x 1 | 16.128 | 1 (Z), 2 (A below y 1.605, TE_B drop y 1.875 to 2.595); tracks 3 to 7 free | run 2 |
 
 opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of its area
 (doc/comparison.md). Its delay, energy and leakage come with the characteriser.
@@ -60,6 +62,10 @@ opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of 
 Run 1: `signoff run signoff/opal.toml` inside `bash .ci/run` (drc, lvs, pex, lef, original and
 abutment pass for both cells; areas are its figures CELL.area_um2), at commit 6963035, pinned to
 2 cores of an 8-core machine (doc/budget.md).
+
+Run 2: `signoff run signoff/opal.toml` with the four cells, all checks, on the sources that add
+opal_mux2i_1 and opal_einvn_1 (drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and
+routed pass for both), 8 cores.
 
 ### opal_mux2_1
 
@@ -79,3 +85,32 @@ The gates g3 and g4 take opposite selects on the two strips, so their poly is sp
 pieces (g3 NMOS, g4 PMOS) are joined by a poly link under the Metal1 of S, and that Metal1 with
 the help of the Metal3 line of S joins g1, g3 PMOS and g4 NMOS. y_b rises to Metal2 on track 4
 (x = 1.92), so no Metal1 column cuts the channel between the strips.
+
+### opal_mux2i_1
+
+Y = !(S ? A1 : A0): opal_mux2_1 without its output inverter, the inner node y_b now the output.
+The strip is opal_mux2_1's without g6 and c4, the gates at the same x.
+
+```text
+c0 s_b | g1 S | c1 rail | g2 A0 | g3 N:s_b P:S | c2 Y | g4 N:S P:s_b | g5 A1 | c3 rail
+```
+
+One Metal1 path joins g1, g3's PMOS piece and g4's NMOS piece (S), with one drop from Metal3 on
+track 3. A0's pin is short, below the S drop on track 3, so the router reaches it from below or
+through a Via2 from Metal3 at y 0.42 or 0.84. Y is pulled through two devices in series, so it
+has about half the drive of opal_mux2_1's output inverter; the devices keep the widths of the
+template's bands (W_N 0.74 um, W_P 1.00 um), since a second finger would not fit.
+
+### opal_einvn_1
+
+Z = !A while TE_B = 0: an inverter makes te = !TE_B, and the stacks VDD, P(A), P(TE_B), Z and Z,
+N(te), N(A), VSS put the enable devices next to the output, so a disabled Z sees only their two
+drains.
+
+```text
+c0 Z | g1 N:te P:TE_B | g2 A | c1 rail | g3 TE_B | c2 te
+```
+
+g1's poly is split: the NMOS piece takes te from the c2 column on a Metal1 row at y 1.90, the
+PMOS piece TE_B on the row at y 2.45 that also reaches g3. TE_B comes down from its Metal3 track
+on Metal2 track 2, above the A pin; both Z drains meet on Metal2 track 1.
