@@ -78,6 +78,15 @@ def instance(cell, loads=None):
     return lines
 
 
+def steady(values, vdd):
+    """Hold inputs at their levels, in the operating point and through the transient."""
+    lines = []
+    for name, value in values:
+        lines += [f"alter @v_{name}[dc] = {vdd * value:g}",
+                  f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]"]
+    return lines
+
+
 def pulse(name, ramp, window_ns, vdd, first="rise"):
     """An input edge at START_NS and the opposite edge one window later."""
     t0 = START_NS
@@ -104,9 +113,7 @@ def arc_deck(cell, corner, plan, netlist, slews, loads, thresholds):
     for k, side in enumerate(plan.sides):
         first = "rise" if side.sense == "positive_unate" else "fall"
         second = "fall" if first == "rise" else "rise"
-        for name, value in side.values:
-            lines.append(f"alter @v_{name}[dc] = {vdd * value:g}")
-            lines.append(f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+        lines += steady(side.values, vdd)
         for level in (0, 1):
             keys[f"leak{k}_{level}"] = 1
             lines += [f"alter @v_{plan.related}[dc] = {vdd * level:g}", "op", "let leak = i(vdd)",
@@ -164,9 +171,7 @@ def enable_deck(cell, corner, plan, netlist, slews, loads, thresholds):
     disable_edge = "fall" if plan.level == 1 else "rise"
     keys = {}
     for k, side in enumerate(plan.sides):
-        for name, value in side.values:
-            lines.append(f"alter @v_{name}[dc] = {vdd * value:g}")
-            lines.append(f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+        lines += steady(side.values, vdd)
         out_edge = "rise" if side.driven else "fall"
         for state, level in (("off", 1 - plan.level), ("on", plan.level)):
             keys[f"leak{k}_{state}"] = 1
@@ -217,9 +222,7 @@ def disable_deck(cell, corner, plan, netlist, slews, thresholds):
     disable_edge = "fall" if plan.level == 1 else "rise"
     keys = {}
     for k, side in enumerate(plan.sides):
-        for name, value in side.values:
-            lines.append(f"alter @v_{name}[dc] = {vdd * value:g}")
-            lines.append(f"alter @v_{name}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+        lines += steady(side.values, vdd)
         lines.append(f"alter @v_{plan.related}[dc] = {vdd * plan.level:g}")
         for i, slew in enumerate(slews):
             ramp = Ramp(slew, thresholds)
@@ -259,10 +262,7 @@ def output_cap_deck(cell, corner, netlist, slew, thresholds, plan):
     for k, env in enumerate(_vectors(others)):
         key = f"outcap_{k}"
         keys[key] = 2
-        for name in others:
-            value = vdd * env[name]
-            lines.append(f"alter @v_{name}[dc] = {value:g}")
-            lines.append(f"alter @v_{name}[pwl] = [ 0 {value:g} 1 {value:g} ]")
+        lines += steady([(name, env[name]) for name in others], vdd)
         alter, t2 = pulse(out, ramp, window, vdd)
         stop = t2 + window
         lines += [alter,
@@ -306,10 +306,7 @@ def pins_deck(cell, corner, netlist, slew, load, thresholds, inputs):
         for k, env in enumerate(_vectors(others)):
             key = f"cap_{pin}_{k}"
             keys[key] = 2
-            for name in others:
-                value = vdd * env[name]
-                lines.append(f"alter @v_{name}[dc] = {value:g}")
-                lines.append(f"alter @v_{name}[pwl] = [ 0 {value:g} 1 {value:g} ]")
+            lines += steady([(name, env[name]) for name in others], vdd)
             alter, t2 = pulse(pin, ramp, window, vdd)
             stop = t2 + window
             lines += [
