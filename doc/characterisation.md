@@ -78,12 +78,15 @@ tap_rail_current: the DC current from VDD to VSS through the cell, at most 1 pA)
 
 ## Second simulations
 
-Two kinds of figure are simulated a second time, by another route, in the tests named below.
+The figures below are found a second time, by another route, in the tests named beside them.
 
 | figure | second simulation | result | bound | run |
 |---|---|---|---|---|
 | the kit's sg13g2_mux2_1, A0 to X cell_rise and cell_fall at 0.0186 ns and 0.001 pF, typical corner | the kit cell as `signoff extract` extracts it, in ngspice (tests/test_kit_delay_resim.py) | rise 74.7 ps against the table's 77.8 ps (-4%), fall 99.1 ps against 97.2 ps (+2%) | within 10% | the same deck swept over all 49 points of the kit's typical table came within -7.2% and +5.4% |
 | input capacitance of A0 of opal_mux2_1 and of sg13g2_mux2_1, typical corner | a hand figure from the gate area of the devices on A0 (tests/test_pin_cap_hand.py) | ours 3.14 fF against 5.82 fF by hand (0.54), the kit's 2.78 fF against 5.34 fF (0.52) | Liberty over hand figure from 0.38 to 0.76 | commit afe714c; our own charge over the swing in ngspice (mean of S = 0 and 1, both edges) gave 3.15 fF |
+| opal_einvn_1, capacitance of Z with the driver off, typical corner | a hand figure from the junctions, overlaps and fringe of the devices on Z and the extracted wiring (tests/test_three_state.py) | 1.969 fF against 2.078 fF by hand (0.95), 2.186 fF with the junctions at 0 V | Liberty over hand figure from 0.65 to 1.35 | working tree on 1882937; our own charge over the swing in ngspice (A = 0 and 1) gave 1.969 fF |
+| opal_einvn_1, TE_B to Z three_state_disable cell_rise (0 to Z) and cell_fall (1 to Z) at 2.5074 ns, typical corner | tests/cases/opal_einvn_1_disable.sp on the extracted netlist, Z held at VDD/2 (tests/test_three_state.py) | rise 142.61 ps against 142.62 ps, fall 30.88 ps against 30.87 ps | within 2% or 2 ps | working tree on 1882937; the same deck over the table's 7 slews came within 0.11 ps (0.7%) |
+| opal_einvn_1, TE_B to Z three_state_enable cell_rise and cell_fall at 0.0966 ns and 0.0648 pF, typical corner | tests/cases/opal_einvn_1_enable.sp on the extracted netlist, Z floating from 10 ps before the edge (tests/test_three_state.py) | rise 467.3 ps against 467.1 ps (+0.04%), fall 330.9 ps against 331.1 ps (-0.07%) | within 5%, and the same check fails on both edges with the enable and disable groups swapped or the enable rise and fall swapped | working tree on 1882937; the same deck over all 49 points came within 0.42% |
 
 The kit delay's grid point is the one where the kit's rise and fall differ most, fall being 1.25
 times rise. With the edges swapped the figures would be 23% and 27% off, so the 10% bound and
@@ -96,3 +99,25 @@ figure runs high. It counts the whole oxide over the whole swing at drawn length
 threshold the channel is depleted and the model's CV length is shorter than drawn: one such
 nmos alone, source and drain grounded, draws 0.94 fF over the swing against 1.95 fF by hand.
 The band is 0.54 times or over 1.41, so a factor of 2 either way (1.08 or 0.27) fails.
+
+The three-state figures of opal_einvn_1 are those that signoff's arcs check does not simulate. Z
+with the driver off touches the source of one sg13_lv_pmos (W 1.0 um) and one sg13_lv_nmos
+(W 0.74 um). The hand figure takes, by name from the kit's model cards, JUNCAP2's bottom,
+STI-edge and gate-edge junctions (cjorbot, cjorsti, cjorgat with their vbir and grading p) over
+as, ps and W, the overlap eps0 epsroxo / toxovo times lov, and the outer fringe cfrw, plus
+0.740 fF of extracted wiring on Z. Each junction sees 0 to VDD of reverse bias over a swing, the
+nmos to VSS and the pmos to VDD, so it is taken at its charge over that swing, 0.571 fF against
+0.679 fF at zero bias. The figure runs 5% high because the off devices deplete their overlaps.
+Each device alone in ngspice draws its bottom and STI junctions within 2% of the hand figure,
+its overlap, fringe and gate edge 11% (nmos) and 17% (pmos) under it. A factor of 2 either way
+(1.90 or 0.47) leaves the band.
+
+The disable deck holds Z at VDD/2 by an ideal source and finds the moment the current the cell
+drives into it falls to a tenth of that of a copy held enabled, which is its value before the
+edge. Its point is the slowest slew, where the 1 to Z delay is largest and 2 ps is 6.5% of it.
+The enable deck holds Z at the other rail by .ic in the operating point and lets it float from
+the start of the transient, 10 ps before TE_B's edge, with A = 0 for the rise and A = 1 for the
+fall. At its point the enable rise is 1.41 times the fall and the disable delays are
+44 ps and 6 ps. The check takes the parsed cell, and the test calls it also on a copy with the
+enable and disable groups swapped and on one with the enable arc's rise and fall swapped, each
+of which must fail on both edges.
