@@ -206,3 +206,16 @@ def three_state(node):
         if low.op == "const" and low.name == "z":
             return f"!{_term(cond)}"
     return ""
+
+
+def roles(node):
+    """(data inputs, enable inputs) of an output: an enable input is one whose state selects
+    1'bz, a data input one that the driven branches read."""
+    branches = node.args[1:] if node.op == "mux" else ()
+    if not any(b.op == "const" and b.name == Z for b in branches):
+        return variables(node), set()
+    enables = variables(node.args[0])
+    data = set().union(*(variables(b) for b in branches))
+    if enables & data:
+        raise LogicError(f"{', '.join(sorted(enables & data))} both enables and drives an output")
+    return data, enables

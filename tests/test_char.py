@@ -294,3 +294,14 @@ def test_output_capacitance_is_charge_over_swing():
     assert tables.output_capacitance(found, 2, 1.2) == (pytest.approx(2e-3), pytest.approx(2e-3))
     with pytest.raises(tables.TableError, match="outcap_1"):
         tables.output_capacitance({"outcap_0": [-1e-15, 1e-15]}, 2, 1.2)
+
+
+def test_enable_deck_takes_leakage_with_the_hold_switch_open(tmp_path):
+    # with the switch closed, the enabled state's "leakage" was the driver fighting the hold
+    # source (about 98 uA), and the energy of the enable arc came out negative
+    netlist = tmp_path / "opal_einvn_1.spice"
+    netlist.write_text("* stand-in\n")
+    deck, _ = spice.enable_deck(CELLS["opal_einvn_1"], TYP, ENABLE, str(netlist), [0.1], [0.01],
+                                THRESHOLDS)
+    (release,) = [line for line in deck.splitlines() if line.startswith("v_release ")]
+    assert " dc 0 pwl(0 1 " in release

@@ -92,11 +92,17 @@ def test_pairing_missing_kit_input_fails(tmp_path):
         timing.pair("opal_mux2_1", kit)
 
 
-def test_chain_of_kit_cells_is_refused(monkeypatch):
-    cell = dataclasses.replace(table.CELLS["opal_mux2i_1"],
-                               compared_with=(("sg13g2_mux2_1", "sg13g2_inv_1"),), built=True)
+def test_targets_read_single_cells_and_chains():
+    assert timing.targets("opal_mux2_1") == [("sg13g2_mux2_1",)]
+    assert timing.targets("opal_mux2i_1") == [("sg13g2_mux2_1", "sg13g2_inv_1")]
+    assert timing.targets("opal_einvn_1") == [("sg13g2_einvn_2",)]
+
+
+@pytest.mark.parametrize("entry", [(), ((),), (("sg13g2_mux2_1", 3),)])
+def test_garbled_or_empty_compared_with_fails(monkeypatch, entry):
+    cell = dataclasses.replace(table.CELLS["opal_mux2i_1"], compared_with=entry)
     monkeypatch.setitem(table.CELLS, "opal_mux2i_1", cell)
-    with pytest.raises(CompareError, match="sg13g2_mux2_1 then sg13g2_inv_1"):
+    with pytest.raises(CompareError, match="opal_mux2i_1"):
         timing.targets("opal_mux2i_1")
 
 
@@ -210,3 +216,330 @@ def test_garbled_unit_fails():
     del lib.header["leakage_power_unit"]
     with pytest.raises(CompareError, match="no leakage_power_unit"):
         timing.units(lib)
+
+
+# --- a three-state pair ----------------------------------------------------------------------
+# Every table of these two is a + b * slew + c * load, so interpolation is exact. The kit's is
+# in the kit's form: a group for Z to 1 and one for 0 to Z only, falling tables of Z on a load
+# axis from 8 fF, and a scalar 0 for the fall_power of TE_B.
+OURS_3 = os.path.join(CASES, "compare_opal_einvn_1.lib")
+KIT_3 = os.path.join(CASES, "compare_sg13g2_einvn_2.lib")
+PAIR_3 = timing.Pairing("opal_einvn_1", "sg13g2_einvn_2", (("A", "A"), ("TE_B", "TE_B"),
+                                                            ("Z", "Z")))
+
+
+def figures_3(ours=OURS_3, kit=KIT_3):
+    return {(f.section,) + f.label: f for f in timing.corner_figures(PAIR_3, ours, kit)}
+
+
+def edited_after(tmp_path, path, anchor, old, new, count=1):
+    """A copy with the first old after anchor replaced, or count of them (-1: all)."""
+    text = open(path).read()
+    at = text.index(anchor)
+    assert old in text[at:], old
+    out = tmp_path / os.path.basename(path)
+    out.write_text(text[:at] + text[at:].replace(old, new, count))
+    return str(out)
+
+
+def test_three_state_pairing_maps_pins_by_name():
+    kit = timing._load(KIT_3, "sg13g2_einvn_2", "kit").cell("sg13g2_einvn_2")
+    assert timing.pair("opal_einvn_1", kit) == PAIR_3
+    assert timing.roles("opal_einvn_1") == {"Z": (["A"], ["TE_B"])}
+
+
+def test_three_state_delays_by_hand():
+    got = figures_3()
+    # A to Z cell_rise at (0.1 ns, 10 fF): ours 0.05 + 0.1 + 0.04, the kit's 0.02 + 0.05 + 0.02
+    a = got[("delay", "A to Z", "cell_rise", "0.1", "10")]
+    assert (a.ours, a.kit) == (pytest.approx(190.0), pytest.approx(90.0))
+    # cell_fall at (0.5 ns, 50 fF), the kit's on its own axis from 8 fF: 0.02 + 0.25 + 0.075
+    a = got[("delay", "A to Z", "cell_fall", "0.5", "50")]
+    assert (a.ours, a.kit) == (pytest.approx(690.0), pytest.approx(345.0))
+    assert not [k for k in got if k[0] == "delay" and k[1].startswith("TE_B")]
+
+    # Z to 1 beside the kit's three_state_enable_rise: 0.06 + 0.1 + 0.04 and 0.03 + 0.05 + 0.02
+    z1 = got[("three_state", "TE_B to Z enable", "cell_rise (Z to 1)", "0.1", "10")]
+    assert (z1.ours, z1.kit) == (pytest.approx(200.0), pytest.approx(100.0))
+    assert z1.kit_from == "three_state_enable_rise cell_rise"
+    # rise_transition at (0.5 ns, 50 fF): 0.02 + 0.25 + 0.3 and 0.01 + 0.125 + 0.15
+    t1 = got[("three_state", "TE_B to Z enable", "rise_transition (Z to 1)", "0.5", "50")]
+    assert (t1.ours, t1.kit) == (pytest.approx(570.0), pytest.approx(285.0))
+    # Z to 0: ours 0.05 + 0.1 + 0.03, none in the kit's Liberty
+    z0 = got[("three_state", "TE_B to Z enable", "cell_fall (Z to 0)", "0.1", "10")]
+    assert (z0.ours, z0.kit) == (pytest.approx(180.0), None)
+
+    # 0 to Z beside the kit's three_state_disable_rise, the same at 10 and 50 fF
+    for load, ours, kit in (("10", 50.0, 70.0), ("50", 50.0, 70.0)):
+        d = got[("three_state", "TE_B to Z disable", "cell_rise (0 to Z)", "0.1", load)]
+        assert (d.ours, d.kit) == (pytest.approx(ours), pytest.approx(kit))
+    d = got[("three_state", "TE_B to Z disable", "cell_rise (0 to Z)", "0.5", "50")]
+    assert (d.ours, d.kit) == (pytest.approx(130.0), pytest.approx(190.0))
+    d = got[("three_state", "TE_B to Z disable", "cell_fall (1 to Z)", "0.1", "10")]
+    assert (d.ours, d.kit) == (pytest.approx(20.0), None)
+    # a released output makes no edge: no disable transition is compared
+    assert not [k for k in got if k[0] == "three_state" and "disable" in k[1]
+                and "transition" in k[2]]
+
+
+def test_three_state_other_figures_by_hand():
+    got = figures_3()
+    pairs = {
+        ("capacitance", "A"): (3.0, 4.0),
+        ("capacitance", "TE_B"): (5.0, 4.5),
+        ("capacitance", "Z with the driver off"): (2.0, 6.0),
+        ("capacitance", "Z with the driver off, rise_capacitance"): (1.9, 4.5),
+        ("capacitance", "Z with the driver off, fall_capacitance"): (2.1, 7.5),
+        ("capacitance", "first load point of A to Z cell_rise"): (5.0, 5.0),
+        ("capacitance", "first load point of A to Z cell_fall"): (5.0, 8.0),
+        ("leakage", "cell_leakage_power"): (146.0, 241.0),
+        # ours (100 + 120 + 200 + 160) / 4, the kit's (200 + 280) / 2
+        ("leakage", "mean of the states (4 ours, 2 kit's)"): (145.0, 240.0),
+        # driven while TE_B is 0: ours (100 + 200) / 2
+        ("leakage", "mean of the states with Z driven (2 ours, 2 kit's)"): (150.0, 240.0),
+        ("energy", "A to Z", "rise_power + fall_power"): (6.0, 5.5),
+        ("energy", "TE_B to Z", "rise_power"): (6.0, 8.0),
+    }
+    for key, (ours, kit) in pairs.items():
+        assert (got[key].ours, got[key].kit) == (pytest.approx(ours), pytest.approx(kit)), key
+    # the kit's fall_power of TE_B is a scalar 0, listed in KIT_GAPS: none, and so the sum
+    assert got[("energy", "TE_B to Z", "fall_power")].kit is None
+    assert got[("energy", "TE_B to Z", "rise_power + fall_power")].kit is None
+    assert not got[("capacitance", "first load point of A to Z cell_fall")].ratio
+
+
+def test_kit_einvn_figure_by_hand():
+    # the kit's own sg13g2_einvn_2 has three_state_enable_rise and three_state_disable_rise only.
+    # Z to 1 at (0.1 ns, 10 fF), between slews 0.0966 and 0.174 and loads 0.00556376 and
+    # 0.0513638 pF: rows 0.0577862 0.199297 and 0.0690584 0.227013; tx = 0.0034 / 0.0774 =
+    # 0.043928, ty = 0.00443624 / 0.0458 = 0.096861; 0.049896 + 0.0027397 + 0.018456 + 0.00096592
+    # = 0.072058 ns
+    got = figures_3(kit=timing.kit_lib(timing.CORNERS[0]))
+    z1 = got[("three_state", "TE_B to Z enable", "cell_rise (Z to 1)", "0.1", "10")]
+    assert z1.kit == pytest.approx(72.058, abs=0.01)
+    assert z1.kit_from == "three_state_enable_rise cell_rise"
+    for label in (("TE_B to Z enable", "cell_fall (Z to 0)"),
+                  ("TE_B to Z disable", "cell_fall (1 to Z)")):
+        assert got[("three_state",) + label + ("0.1", "10")].kit is None
+
+
+def test_three_state_report_says_how_edges_match():
+    results = [(PAIR_3, {c: timing.corner_figures(PAIR_3, OURS_3, KIT_3) for c in timing.CORNERS})]
+    lines = timing.render(results)
+    for line in (
+            "## opal_einvn_1 beside sg13g2_einvn_2",
+            "| three_state_enable cell_rise | Z to 1 | three_state_enable_rise cell_rise |",
+            "| three_state_enable cell_fall | Z to 0 | none |",
+            "| three_state_disable cell_rise | 0 to Z | three_state_disable_rise cell_rise |",
+            "| three_state_disable cell_fall | 1 to Z | none |",
+            "| TE_B to Z enable | cell_rise (Z to 1) | 0.1 | 10 | 200.0 | 100.0 | 2.000 | 200.0 "
+            "| 100.0 | 2.000 |",
+            "| TE_B to Z enable | cell_fall (Z to 0) | 0.1 | 10 | 180.0 | none | - | 180.0 | none "
+            "| - |",
+            "### Input and three-state output capacitance (fF)",
+            "| Z with the driver off | 2.00 | 6.00 | 0.333 | 2.00 | 6.00 | 0.333 |",
+            "| first load point of A to Z cell_fall | 5.00 | 8.00 | - | 5.00 | 8.00 | - |",
+            "| TE_B to Z | rise_power + fall_power | 9.00 | none | - | 9.00 | none | - |"):
+        assert line in lines, line
+    assert any("falls to a" in line for line in lines)
+
+
+def test_report_without_three_state_has_no_enable_section():
+    results = [(PAIR, {c: timing.corner_figures(PAIR, OURS, KIT) for c in timing.CORNERS})]
+    assert "### Enable and disable (ps)" not in timing.render(results)
+
+
+def test_report_missing_a_section_fails():
+    figures = [f for f in timing.corner_figures(PAIR_3, OURS_3, KIT_3) if f.section != "energy"]
+    with pytest.raises(CompareError, match="no energy figures"):
+        timing.render([(PAIR_3, {c: figures for c in timing.CORNERS})])
+
+
+def test_our_disable_group_missing_fails(tmp_path):
+    path = edited(tmp_path, OURS_3, "timing_type : three_state_disable;",
+                  "timing_type : three_state_disable_fall;")
+    with pytest.raises(CompareError, match=r"opal_einvn_1 has no three_state_disable group "
+                                           r"TE_B -> Z with cell_rise \(0 to Z\)"):
+        timing.corner_figures(PAIR_3, path, KIT_3)
+
+
+def test_our_enable_table_missing_fails(tmp_path):
+    path = edited_after(tmp_path, OURS_3, "timing_type : three_state_enable;",
+                        "cell_fall (delay_3x3)", "cell_fell (delay_3x3)")
+    with pytest.raises(CompareError, match="three_state_enable has no cell_fall table"):
+        timing.corner_figures(PAIR_3, path, KIT_3)
+
+
+def test_our_output_without_fall_capacitance_fails(tmp_path):
+    path = edited(tmp_path, OURS_3, "fall_capacitance : 0.0021;", "")
+    with pytest.raises(CompareError, match="pin Z has no fall_capacitance"):
+        timing.corner_figures(PAIR_3, path, KIT_3)
+
+
+def test_kit_edge_missing_that_is_no_listed_gap_fails(tmp_path, monkeypatch):
+    # Z to 1 is not in KIT_GAPS: a kit whose only enable group is for Z to 0 fails on it
+    path = edited(tmp_path, KIT_3, "three_state_enable_rise", "three_state_enable_fall")
+    with pytest.raises(CompareError, match=r"sg13g2_einvn_2 has no three_state_enable group "
+                                           r"TE_B -> Z with cell_rise \(Z to 1\)"):
+        timing.corner_figures(PAIR_3, OURS_3, path)
+    # and with the list emptied, the kit's Z to 0 fails too
+    monkeypatch.setitem(timing.KIT_GAPS, "sg13g2_einvn_2", set())
+    with pytest.raises(CompareError, match=r"with cell_fall \(Z to 0\)"):
+        timing.corner_figures(PAIR_3, OURS_3, KIT_3)
+
+
+def test_kit_group_with_both_edges_is_used(tmp_path):
+    # a plain three_state_enable gives both edges; without its cell_fall it fails
+    plain = edited(tmp_path, KIT_3, "three_state_enable_rise", "three_state_enable")
+    with pytest.raises(CompareError, match="three_state_enable has no cell_fall table"):
+        timing.corner_figures(PAIR_3, OURS_3, plain)
+    text = open(plain).read()
+    at = text.index("timing_type : three_state_enable;")
+    group_end = text.index("\n      }\n", at) + 1
+    tables = ('        cell_fall (delay_3x3) {\n          values ("0.1, 0.1, 0.1", '
+              '"0.1, 0.1, 0.1", "0.1, 0.1, 0.1");\n        }\n'
+              '        fall_transition (delay_3x3) {\n          values ("0.2, 0.2, 0.2", '
+              '"0.2, 0.2, 0.2", "0.2, 0.2, 0.2");\n        }\n')
+    both = tmp_path / "both.lib"
+    both.write_text(text[:group_end] + tables + text[group_end:])
+    got = {(f.section,) + f.label: f for f in timing.corner_figures(PAIR_3, OURS_3, str(both))}
+    z0 = got[("three_state", "TE_B to Z enable", "cell_fall (Z to 0)", "0.1", "10")]
+    assert z0.kit == pytest.approx(100.0) and z0.kit_from == "three_state_enable cell_fall"
+    z1 = got[("three_state", "TE_B to Z enable", "cell_rise (Z to 1)", "0.1", "10")]
+    assert z1.kit_from == "three_state_enable cell_rise"
+
+
+def test_kit_with_two_groups_for_one_edge_fails(tmp_path):
+    text = open(KIT_3).read()
+    start = text.rindex("      timing () {", 0, text.index("three_state_enable_rise"))
+    end = text.index("\n      }\n", text.index("three_state_enable_rise")) + len("\n      }\n")
+    group = text[start:end]
+    path = tmp_path / "two.lib"
+    path.write_text(text[:end] + group.replace("three_state_enable_rise", "three_state_enable")
+                    + text[end:])
+    with pytest.raises(CompareError, match="more than one group gives cell_rise"):
+        timing.corner_figures(PAIR_3, OURS_3, str(path))
+
+
+def test_listed_energy_gap_with_a_figure_is_shown(tmp_path):
+    path = edited_after(tmp_path, KIT_3, "fall_power (scalar)", 'values ("0");',
+                        'values ("0.002");')
+    got = figures_3(kit=path)
+    assert got[("energy", "TE_B to Z", "fall_power")].kit == pytest.approx(2.0)
+    assert got[("energy", "TE_B to Z", "rise_power + fall_power")].kit == pytest.approx(10.0)
+
+
+def test_kit_leakage_state_without_the_enable_fails(tmp_path):
+    path = edited(tmp_path, KIT_3, 'when : "A&!TE_B&!Z";', 'when : "A&!Z";')
+    with pytest.raises(CompareError, match="leakage state A&!Z does not give TE_B"):
+        timing.corner_figures(PAIR_3, OURS_3, path)
+
+
+def test_garbled_three_state_condition_fails(tmp_path):
+    path = edited(tmp_path, OURS_3, 'three_state : "TE_B";', 'three_state : "TE_B | A";')
+    with pytest.raises(CompareError, match="three_state 'TE_B | A' not understood"):
+        timing.corner_figures(PAIR_3, path, KIT_3)
+
+
+# --- a chain of kit cells --------------------------------------------------------------------
+# sg13g2_mux2_1 drives sg13g2_inv_1 (A 5 fF); every table is a + b * slew + c * load.
+OURS_C = os.path.join(CASES, "compare_opal_mux2i_1.lib")
+KIT_C = os.path.join(CASES, "compare_kit_chain.lib")
+PAIR_C = timing.Pairing("opal_mux2i_1", "sg13g2_mux2_1",
+                        (("A0", "A0"), ("A1", "A1"), ("S", "S"), ("Y", "X")),
+                        (("sg13g2_inv_1", "A", "Y"),))
+
+
+def figures_c(ours=OURS_C, kit=KIT_C, pairing=PAIR_C):
+    return {(f.section,) + f.label: f for f in timing.corner_figures(pairing, ours, kit)}
+
+
+def test_chain_pairing():
+    cells = [timing._load(KIT_C, name, "kit").cell(name)
+             for name in ("sg13g2_mux2_1", "sg13g2_inv_1")]
+    assert timing.pair("opal_mux2i_1", *cells) == PAIR_C
+    assert PAIR_C.kit_title == "sg13g2_mux2_1 then sg13g2_inv_1"
+
+
+def test_chain_delay_by_hand():
+    got = figures_c()
+    # Y rises at (0.1 ns, 10 fF) when X falls: the mux's cell_fall into 5 fF, 0.2 + 0.05 + 0.025,
+    # its fall_transition 0.04 + 0.02 + 0.02 = 0.08 ns, then the inverter's cell_rise at
+    # (0.08 ns, 10 fF), 0.03 + 0.02 + 0.04: 0.275 + 0.09 = 0.365 ns. Ours 0.1 + 0.1 + 0.05.
+    rise = got[("delay", "A0 to Y", "cell_rise", "0.1", "10")]
+    assert (rise.ours, rise.kit) == (pytest.approx(250.0), pytest.approx(365.0))
+    # Y falls when X rises: 0.1 + 0.05 + 0.025, transition 0.06, then 0.02 + 0.015 + 0.03
+    assert got[("delay", "A0 to Y", "cell_fall", "0.1", "10")].kit == pytest.approx(240.0)
+    # transitions are the inverter's: 0.01 + 0.008 + 0.05 and 0.01 + 0.006 + 0.04
+    assert got[("delay", "A0 to Y", "rise_transition", "0.1", "10")].kit == pytest.approx(68.0)
+    assert got[("delay", "A0 to Y", "fall_transition", "0.1", "10")].kit == pytest.approx(56.0)
+    # (0.5 ns, 50 fF): 0.2 + 0.25 + 0.025, transition 0.16, then 0.03 + 0.04 + 0.2
+    assert got[("delay", "A0 to Y", "cell_rise", "0.5", "50")].kit == pytest.approx(745.0)
+    # S through the mux's arc without a when (non_unate): 0.25 + 0.05 + 0.025 + 0.09
+    assert got[("delay", "S to Y", "cell_rise", "0.1", "10")].kit == pytest.approx(415.0)
+
+
+def test_chain_other_figures_by_hand():
+    got = figures_c()
+    # the mux's input capacitance, not the inverter's 5 fF
+    assert got[("capacitance", "A0")].kit == pytest.approx(2.5)
+    assert got[("leakage", "cell_leakage_power")].kit == pytest.approx(355.0)
+    # means of the states 300 and 50
+    mean = got[("leakage", "mean of the states (2 ours, 2 + 2 kit's)")]
+    assert (mean.ours, mean.kit) == (pytest.approx(160.0), pytest.approx(350.0))
+    # Y rising: the mux's fall_power 6 fJ and the inverter's rise_power 1 fJ; falling 4 + 2
+    assert got[("energy", "A1 to Y", "rise_power")].kit == pytest.approx(7.0)
+    assert got[("energy", "A1 to Y", "fall_power")].kit == pytest.approx(6.0)
+    both = got[("energy", "A1 to Y", "rise_power + fall_power")]
+    assert (both.ours, both.kit) == (pytest.approx(9.0), pytest.approx(13.0))
+
+
+def test_chain_follows_the_inverters_sense(tmp_path):
+    # were the last cell positive_unate, Y rising would take X rising: 0.175 + 0.085
+    anchor = "cell (sg13g2_inv_1)"
+    path = edited_after(tmp_path, KIT_C, anchor, "negative_unate", "positive_unate")
+    assert figures_c(kit=path)[("delay", "A0 to Y", "cell_rise", "0.1", "10")].kit == \
+        pytest.approx(260.0)
+    path = edited_after(tmp_path, KIT_C, anchor, "negative_unate", "non_unate")
+    with pytest.raises(CompareError, match="is non_unate"):
+        figures_c(kit=path)
+
+
+def test_chain_slew_just_past_the_inverters_table(tmp_path):
+    # the mux's slowest need is its rise_transition into 5 fF at 0.1 ns, 0.06 ns
+    anchor = "cell (sg13g2_inv_1)"
+    at_edge = edited_after(tmp_path, KIT_C, anchor, 'index_1 ("0.05,', 'index_1 ("0.06,', -1)
+    figures_c(kit=at_edge)
+    past = edited_after(tmp_path, KIT_C, anchor, 'index_1 ("0.05,', 'index_1 ("0.0601,', -1)
+    with pytest.raises(CompareError, match="sg13g2_inv_1 A -> Y.*outside the table"):
+        figures_c(kit=past)
+
+
+def test_chain_without_the_inverter_fails(tmp_path):
+    path = edited(tmp_path, KIT_C, "cell (sg13g2_inv_1)", "cell (sg13g2_inv_2)")
+    with pytest.raises(CompareError, match="no cell sg13g2_inv_1"):
+        figures_c(kit=path)
+
+
+def test_chain_inverter_without_capacitance_fails(tmp_path):
+    path = edited_after(tmp_path, KIT_C, "cell (sg13g2_inv_1)", "capacitance : 0.005;", "")
+    with pytest.raises(CompareError, match="sg13g2_inv_1 pin A has no capacitance"):
+        figures_c(kit=path)
+
+
+def test_chain_of_a_two_input_cell_fails(tmp_path):
+    path = edited_after(tmp_path, KIT_C, "cell (sg13g2_inv_1)", "    pin (Y)",
+                        "    pin (B) {\n      direction : input;\n    }\n    pin (Y)")
+    cells = [timing._load(path, name, "kit").cell(name)
+             for name in ("sg13g2_mux2_1", "sg13g2_inv_1")]
+    with pytest.raises(CompareError, match="needs one input and one output"):
+        timing.pair("opal_mux2i_1", *cells)
+
+
+def test_chain_report_names_the_chain():
+    results = [(PAIR_C, {c: timing.corner_figures(PAIR_C, OURS_C, KIT_C)
+                         for c in timing.CORNERS})]
+    text = " ".join(timing.render(results))
+    assert "## opal_mux2i_1 beside sg13g2_mux2_1 then sg13g2_inv_1" in text
+    assert "sg13g2_mux2_1's X drives sg13g2_inv_1's A, and our Y is sg13g2_inv_1's Y." in text
+    assert "| A0 to Y | cell_rise | 0.1 | 10 | 250.0 | 365.0 | 0.685 |" in text

@@ -145,3 +145,111 @@ def test_picture_of_a_missing_cell_fails(tmp_path):
     layout.write(str(gds))
     with pytest.raises(datasheet.DatasheetError, match="no cell opal_picture"):
         datasheet.render_picture(str(gds), str(tmp_path / "x.png"), "opal_picture")
+
+
+# --- a three-state cell --------------------------------------------------------------------------
+# Every table of tests/cases/views/three_state is a + b * slew + c * load (ns, pF), times 1.5 at
+# the slow corner, so interpolation is exact.
+THREE = CASES / "three_state"
+
+
+def three_page(lib_dir=THREE):
+    return datasheet.make_page("opal_einvn_1", str(THREE / "report.json"), str(lib_dir), "abc1234")
+
+
+def three_copy(tmp_path, old, new, corners=("typ_1p20V_25C", "slow_1p08V_125C"), anchor=""):
+    """The case libraries with old replaced by new (the first after anchor) at these corners."""
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        text = (THREE / f"opal_{corner}.lib").read_text()
+        if corner in corners:
+            at = text.index(anchor)
+            assert old in text[at:], old
+            text = text[:at] + text[at:].replace(old, new, 1)
+        (tmp_path / f"opal_{corner}.lib").write_text(text)
+    return tmp_path
+
+
+def test_three_state_delays_by_output_edge():
+    text = three_page()
+    # Z to 1 at a, b, c: 0.03 + 0.02 + 0.03, 0.03 + 0.02 + 0.15, 0.03 + 0.1 + 0.15; slow x 1.5
+    assert delay_rows(text, "TE_B to Z", "Z to 1") == ["0.0800", "0.200", "0.280",
+                                                       "0.120", "0.300", "0.420"]
+    # Z to 0 at a: 0.025 + 0.02 + 0.02
+    assert delay_rows(text, "TE_B to Z", "Z to 0")[0] == "0.0650"
+    # 0 to Z: 0.015 + 0.1 * slew, the same at a and b; 1 to Z: 0.004 + 0.02 * slew
+    assert delay_rows(text, "TE_B to Z", "0 to Z") == ["0.0250", "0.0250", "0.0650",
+                                                       "0.0375", "0.0375", "0.0975"]
+    assert delay_rows(text, "TE_B to Z", "1 to Z")[:3] == ["0.00600", "0.00600", "0.0140"]
+    assert delay_rows(text, "A to Z", "rise")[0] == "0.0700"
+    # the disable arc's transition tables repeat its delay: not shown
+    transitions = [r[2] for r in rows(text, "### Transition (ns)")[2:]]
+    assert transitions == ["rise", "fall", "Z to 1", "Z to 0"]
+    assert "falls to a tenth" in text and "does not depend on the load" in text
+
+
+def test_three_state_output_pin_and_notes():
+    text = three_page()
+    assert row(text, "## Pins", "Z")[1:] == ["output (three-state)", "Metal2", "1.80", "1.90"]
+    assert row(text, "## Pins", "A")[1] == "input"
+    assert ("Z floats while TE_B = 1 (Liberty three_state \"TE_B\"). Its capacitance is that of "
+            "the output with the driver off, the mean of rising and falling: typ 1.70 and "
+            "1.90 fF, slow 1.80 and 2.00 fF.") in text
+    assert row(text, "## Internal energy", "TE_B to Z", "")[2:4] == ["5.00", "4.00"]
+    assert "The energy of TE_B is that of enabling the output: rise is Z to 1" in text
+    assert "Z floats in the states with TE_B = 1." in text
+    # a cell without a three-state output says none of it
+    mux = page()
+    assert "three-state)" not in mux and "floats" not in mux and "a tenth" not in mux
+
+
+def test_three_state_disable_arc_missing_fails(tmp_path):
+    lib_dir = three_copy(tmp_path, "timing_type : three_state_disable;",
+                         "timing_type : combinational_rise;")
+    with pytest.raises(datasheet.DatasheetError,
+                       match="three_state_disable arc TE_B to Z without a when missing"):
+        three_page(lib_dir)
+
+
+def test_three_state_enable_table_missing_at_one_corner_fails(tmp_path):
+    lib_dir = three_copy(tmp_path, "fall_transition (delay_3x3)", "fall_transitions (delay_3x3)",
+                         corners=("slow_1p08V_125C",), anchor="three_state_enable;")
+    with pytest.raises(datasheet.DatasheetError,
+                       match="slow_1p08V_125C.lib: opal_einvn_1 three_state_enable arc TE_B to Z "
+                             "without a when has no fall_transition"):
+        three_page(lib_dir)
+
+
+def test_three_state_output_not_three_state_in_liberty_fails(tmp_path):
+    lib_dir = three_copy(tmp_path, '      three_state : "TE_B";\n', "")
+    with pytest.raises(datasheet.DatasheetError, match="pin Z has three_state 'none'"):
+        three_page(lib_dir)
+
+
+@pytest.mark.parametrize("key", ["capacitance", "fall_capacitance"])
+def test_three_state_output_capacitance_missing_fails(tmp_path, key):
+    lib_dir = three_copy(tmp_path, f"      {key} : ", "      max_transition : ",
+                         anchor="pin (Z)")
+    with pytest.raises(datasheet.DatasheetError, match=f"pin Z has no {key}"):
+        three_page(lib_dir)
+
+
+def test_combinational_arc_missing_at_both_corners_fails(tmp_path):
+    # the mux's S to Y without a when given a when in both files: only arcs under a when are left
+    old = 'related_pin : "S";\n        timing_sense : non_unate;\n        timing_type : combinational;'
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        text = (CASES / f"opal_{corner}.lib").read_text()
+        assert text.count(old) == 1
+        (tmp_path / f"opal_{corner}.lib").write_text(
+            text.replace(old, old + '\n        when : "A0&A1";'))
+    with pytest.raises(datasheet.DatasheetError,
+                       match="combinational arc S to Y without a when missing"):
+        page(lib_dir=tmp_path)
+
+
+@pytest.mark.parametrize("values", ['"0.02, 0.03, 0.05"', '"0.03, 0.02, 0.01"'])
+def test_disable_delay_that_depends_on_the_load_fails(tmp_path, values):
+    # the first row of 0 to Z rising with the load or falling with it: the page's note would lie
+    lib_dir = three_copy(tmp_path, '"0.02, 0.02, 0.02"', values, corners=("typ_1p20V_25C",),
+                         anchor="three_state_disable;")
+    with pytest.raises(datasheet.DatasheetError, match="disable delay that depends on the load"):
+        three_page(lib_dir)

@@ -18,7 +18,7 @@ class Cell:
     bits: int = 1            # width in bit pitches
     slices: int = 1          # height in slices
     kind: str = "static"     # static, tristate, dynamic_n, dynamic_p, tap
-    compared_with: tuple = field(default_factory=tuple)
+    compared_with: tuple = field(default_factory=tuple)   # kit cells; a tuple in it is a chain
     built: bool = False      # drawn in this release so far
 
     def pin(self, name):
@@ -47,7 +47,7 @@ CELLS = {
         "opal_mux2i_1", "Y = !(S ? A1 : A0)",
         (Pin("A0", "input", "Metal2"), Pin("A1", "input", "Metal2"), Pin("S", "input", "Metal3"),
          Pin("Y", "output", "Metal2"), VDD, VSS),
-        compared_with=("sg13g2_mux2_1", "sg13g2_inv_1"), built=True),
+        compared_with=(("sg13g2_mux2_1", "sg13g2_inv_1"),), built=True),
     "opal_einvn_1": Cell(
         "opal_einvn_1", "Z = TE_B ? 1'bz : !A",
         (Pin("A", "input", "Metal2"), Pin("TE_B", "input", "Metal3"), Pin("Z", "output", "Metal2"),

@@ -153,13 +153,14 @@ def enable_deck(cell, corner, plan, netlist, slews, loads, thresholds):
 
     Before the enable edge a switch holds the output at the rail opposite to the level it is
     driven to, and lets go 10 ps before the edge, so that the enabled output starts at the
-    other rail.
+    other rail. The switch's control is 0 in the operating points (its dc value), so the
+    leakage of the enabled state is not the driver fighting the hold source.
     """
     vdd = corner.vdd
     out = plan.output
     lines = header(f"{cell.name} {plan.related} enables {out} at {corner.name}", corner, netlist)
     lines += instance(cell)
-    lines += [f"v_hold hold 0 dc 0", f"v_release release 0 pwl(0 1 {START_NS / 2:g}n 1 "
+    lines += [f"v_hold hold 0 dc 0", f"v_release release 0 dc 0 pwl(0 1 {START_NS / 2:g}n 1 "
               f"{START_NS / 2 + 0.001:g}n 0)", f"s_hold {out} hold release 0 hold_switch",
               ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
     lines += [".control", "set num_threads=1", f"save v({plan.related}) v({out}) i(vdd)"]

@@ -91,14 +91,18 @@ def table(areas, sizes):
     for name, area in sorted(areas.items()):
         cell = CELLS[name]
         width = template.width_of(cell.bits)
-        for kit_name in cell.compared_with:
-            if kit_name not in sizes:
-                raise CompareError(f"kit cell {kit_name} not in the kit's LEF")
-            kw, kh = sizes[kit_name]
-            kit_area = kw * kh
+        for entry in cell.compared_with:
+            # a tuple is a chain of kit cells, whose areas add
+            chain = (entry,) if isinstance(entry, str) else tuple(entry)
+            missing = [kit for kit in chain if kit not in sizes]
+            if missing or not chain:
+                raise CompareError(f"kit cell {', '.join(missing) or repr(entry)} not in the "
+                                   "kit's LEF")
+            kit_area = sum(sizes[kit][0] * sizes[kit][1] for kit in chain)
+            named = " then ".join(f"{kit} ({sizes[kit][0]:.2f} x {sizes[kit][1]:.2f})"
+                                  for kit in chain)
             lines.append(f"| {name} | {width:.2f} | {area / width:.2f} | {area:.3f}"
-                         f" | {kit_name} ({kw:.2f} x {kh:.2f}) | {kit_area:.3f}"
-                         f" | {area / kit_area:.3f} |")
+                         f" | {named} | {kit_area:.3f} | {area / kit_area:.3f} |")
     return lines
 
 

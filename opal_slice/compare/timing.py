@@ -1,9 +1,10 @@
 """Delay, transition, pin capacitance, leakage and energy of the built cells beside the kit's."""
 import os
 import re
+import textwrap
 from dataclasses import dataclass
 
-from opal_slice import libread, tech
+from opal_slice import libread, logic, tech
 from opal_slice.cells.table import BUILT, CELLS
 from opal_slice.compare.area import CompareError
 
@@ -19,6 +20,23 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
               "slew_derate_from_library")
+
+# Three-state tables compared, by timing_type family; a disable group's transitions repeat
+# its delay in both libraries, so they are not compared
+THREE_STATE = (("three_state_enable", ("cell_rise", "cell_fall", "rise_transition",
+                                       "fall_transition")),
+               ("three_state_disable", ("cell_rise", "cell_fall")))
+# output edge of each family's rise and fall tables
+OUTPUT_EDGE = {("three_state_enable", "rise"): "Z to 1", ("three_state_enable", "fall"): "Z to 0",
+               ("three_state_disable", "rise"): "0 to Z", ("three_state_disable", "fall"): "1 to Z"}
+# What a kit cell's Liberty does not give, in our pin names: a three-state edge with no timing
+# group of its own, or an internal_power table that is a scalar 0. Only these show as none;
+# anything else missing fails.
+KIT_GAPS = {
+    "sg13g2_einvn_2": {("TE_B", "Z", "three_state_enable", "fall"),
+                       ("TE_B", "Z", "three_state_disable", "fall"),
+                       ("TE_B", "Z", "energy", "fall_power")},
+}
 
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 # Display units: ps, fF, pW, fJ
@@ -38,28 +56,66 @@ def kit_lib(corner, kit=tech.KIT):
 
 @dataclass(frozen=True)
 class Pairing:
-    """One built cell beside one kit cell, with our pin names mapped to the kit's."""
+    """One built cell beside one kit cell, or a row of kit cells, with our pin names mapped."""
     ours: str
     kit: str
     pins: tuple          # ((our pin, kit pin), ...), inputs first, in our pin order
+    then: tuple = ()     # ((kit cell, its input, its output), ...), each driven by the one before
+
+    @property
+    def kit_cells(self):
+        return (self.kit,) + tuple(name for name, _, _ in self.then)
+
+    @property
+    def kit_title(self):
+        return " then ".join(self.kit_cells)
 
 
 def targets(name):
-    """The kit cells a built cell is compared with; a tuple entry is a chain of kit cells."""
+    """The kit cells a built cell is compared with, each a tuple, a chain when longer than one."""
     cell = CELLS[name]
     found = []
     for entry in cell.compared_with:
         chain = (entry,) if isinstance(entry, str) else tuple(entry)
-        if len(chain) > 1:
-            # opal_mux2i_1 against sg13g2_mux2_1 then sg13g2_inv_1 comes when it is drawn
-            raise CompareError(f"{name}: a chain of kit cells ({' then '.join(chain)}) is "
-                               "not compared yet")
-        found.append(chain[0])
+        if not chain or not all(isinstance(kit, str) and kit for kit in chain):
+            raise CompareError(f"{name}: compared_with entry {entry!r} not understood")
+        found.append(chain)
+    if not found:
+        raise CompareError(f"{name}: the cell table compares it with no kit cell")
     return found
 
 
-def pair(name, kit_cell):
-    """Map our signal pins to the kit cell's: inputs by name, the one output to the one output."""
+def roles(name):
+    """{output: (data inputs, enable inputs)} in pin order, from the cell table's function.
+
+    An enable input is one whose state turns a three-state output off (its function selects 1'bz).
+    """
+    cell = CELLS[name]
+    order = [p.name for p in cell.pins if p.direction == "input"]
+    try:
+        functions = logic.outputs(cell.function)
+    except logic.LogicError as exc:
+        raise CompareError(f"{name}: function not understood ({exc})") from exc
+    found = {}
+    for out in [p.name for p in cell.pins if p.direction == "output"]:
+        if out not in functions:
+            raise CompareError(f"{name}: the function does not give output {out}")
+        try:
+            data, enables = logic.roles(functions[out][1])
+        except logic.LogicError as exc:
+            raise CompareError(f"{name}: {out}: {exc}") from exc
+        unknown = (data | enables) - set(order)
+        if unknown:
+            raise CompareError(f"{name}: {out} reads {', '.join(sorted(unknown))}, not inputs")
+        found[out] = ([p for p in order if p in data], [p for p in order if p in enables])
+    return found
+
+
+def pair(name, kit_cell, *after):
+    """Map our signal pins to the kit cell's: inputs by name, the one output to the one output.
+
+    The cells of after follow the kit cell in a chain, each with one input driven by the output
+    before it; our output is then the last one's."""
     ours = CELLS[name]
     kit_dirs = {pin: info["direction"] for pin, info in kit_cell.pins.items()}
     inputs = [p.name for p in ours.pins if p.direction == "input"]
@@ -78,7 +134,18 @@ def pair(name, kit_cell):
         else:
             raise CompareError(f"{name} output {pin}: no matching output on {kit_cell.name} "
                                f"(it has {', '.join(kit_outputs) or 'none'})")
-    return Pairing(name, kit_cell.name, tuple(pins))
+    then = []
+    for cell in after:
+        if len(outputs) != 1 or any(roles(name)[out][1] for out in outputs):
+            raise CompareError(f"{name}: a chain of kit cells stands only beside one output "
+                               "without an enable")
+        ins = [p for p, info in cell.pins.items() if info["direction"] == "input"]
+        outs = [p for p, info in cell.pins.items() if info["direction"] == "output"]
+        if len(ins) != 1 or len(outs) != 1:
+            raise CompareError(f"kit cell {cell.name} in a chain needs one input and one output "
+                               f"(it has {len(ins)} and {len(outs)})")
+        then.append((cell.name, ins[0], outs[0]))
+    return Pairing(name, kit_cell.name, tuple(pins), tuple(then))
 
 
 # --- units ----------------------------------------------------------------------------
@@ -124,10 +191,12 @@ def same_thresholds(ours, kit):
 
 @dataclass(frozen=True)
 class Figure:
-    section: str      # delay, capacitance, leakage, energy
+    section: str      # delay, three_state, capacitance, leakage, energy
     label: tuple      # the columns that name the figure
     ours: float       # in display units
-    kit: float
+    kit: float        # None where KIT_GAPS says the kit's Liberty gives none
+    kit_from: str = ""   # the kit's timing_type and table, for a three-state figure
+    ratio: bool = True   # False for a figure whose ratio means nothing, such as an axis point
 
 
 _LOADED = {}
@@ -148,6 +217,15 @@ def _load(path, cell, what):
     return _LOADED[key]
 
 
+def _edge(key):
+    return "rise" if key.startswith(("rise", "cell_rise")) else "fall"
+
+
+def _literals(when):
+    """The terms of a when such as '!A&!TE_B&Z' or '(!A0 * A1)'."""
+    return {term.strip() for term in re.split(r"[&*]", when.replace("(", "").replace(")", ""))}
+
+
 @dataclass
 class Side:
     """One library's view of a pairing: its cell, units and pin names."""
@@ -156,11 +234,35 @@ class Side:
     units: dict
     names: dict       # our pin -> this side's pin
 
+    def where(self, pin, out):
+        return f"{self.lib.path}: {self.cell.name} {self.names[pin]} -> {self.names[out]}"
+
     def arc(self, pin, out):
-        try:
-            return self.cell.arc(self.names[pin], self.names[out])
-        except libread.LibertyError as exc:
-            raise CompareError(f"{self.lib.path}: {exc} (the arc without a when)") from exc
+        """The combinational arc without a when."""
+        related, output = self.names[pin], self.names[out]
+        for arc in self.cell.arcs:
+            if (arc.related, arc.output, arc.when, arc.kind) == (related, output, "",
+                                                                 "combinational"):
+                return arc
+        raise CompareError(f"{self.lib.path}: {self.cell.name}: no arc {related} -> {output} "
+                           "(the arc without a when)")
+
+    def three_state(self, pin, out, family, key):
+        """(timing_type, table) of the group without a when that gives this table's output
+        edge: family itself with both edges, or family_rise or family_fall with its own; None
+        where there is no such group."""
+        related, output = self.names[pin], self.names[out]
+        kinds = (family, f"{family}_{_edge(key)}")
+        found = [a for a in self.cell.arcs if a.related == related and a.output == output
+                 and not a.when and a.kind in kinds]
+        if len(found) > 1:
+            raise CompareError(f"{self.where(pin, out)}: more than one group gives {key} of "
+                               f"{family} ({', '.join(a.kind for a in found)})")
+        if not found:
+            return None
+        if key not in found[0].tables:
+            raise CompareError(f"{self.where(pin, out)}: {found[0].kind} has no {key} table")
+        return found[0].kind, found[0].tables[key]
 
     def energy(self, pin, out):
         try:
@@ -168,31 +270,46 @@ class Side:
         except libread.LibertyError as exc:
             raise CompareError(f"{self.lib.path}: {exc} (the one without a when)") from exc
 
+    def point(self, table, where, slew_ns, load_pf):
+        """A table at (slew in ns, load in pF), in the library's unit; a scalar everywhere."""
+        if table.values.size == 1 and len(table.slews) == 1 and len(table.loads) == 1:
+            return float(table.values.flat[0])
+        try:
+            return table.at(slew_ns * 1e-9 / self.units["time"],
+                            load_pf * 1e-12 / self.units["cap"])
+        except libread.LibertyError as exc:
+            raise CompareError(f"{where}: {exc}") from exc
+
     def at(self, group, key, pin, out, slew_ns, load_pf):
-        where = f"{self.lib.path}: {self.cell.name} {self.names[pin]} -> {self.names[out]}"
+        where = self.where(pin, out)
         if key not in group.tables:
             raise CompareError(f"{where}: no {key} table")
-        try:
-            return group.tables[key].at(slew_ns * 1e-9 / self.units["time"],
-                                        load_pf * 1e-12 / self.units["cap"])
-        except libread.LibertyError as exc:
-            raise CompareError(f"{where} {key}: {exc}") from exc
+        return self.point(group.tables[key], f"{where} {key}", slew_ns, load_pf)
+
+    def time(self, value):
+        return value * self.units["time"] / SHOW["time"]
 
     def delay(self, pin, out, key, slew_ns, load_pf):
-        value = self.at(self.arc(pin, out), key, pin, out, slew_ns, load_pf)
-        return value * self.units["time"] / SHOW["time"]
+        return self.time(self.at(self.arc(pin, out), key, pin, out, slew_ns, load_pf))
 
     def internal_energy(self, pin, out, key, slew_ns, load_pf):
         value = self.at(self.energy(pin, out), key, pin, out, slew_ns, load_pf)
         # Liberty's energy unit is voltage_unit squared times capacitive_load_unit
         return value * self.units["volt"] ** 2 * self.units["cap"] / SHOW["energy"]
 
-    def capacitance(self, pin):
+    def capacitance(self, pin, key="capacitance"):
         info = self.cell.pins.get(self.names[pin])
-        if info is None or "capacitance" not in info:
+        if info is None or key not in info:
             raise CompareError(f"{self.lib.path}: {self.cell.name} pin {self.names[pin]} "
-                               "has no capacitance")
-        return info["capacitance"] * self.units["cap"] / SHOW["cap"]
+                               f"has no {key}")
+        return info[key] * self.units["cap"] / SHOW["cap"]
+
+    def first_load(self, pin, out, key):
+        """The first load point of an arc's table, in display units."""
+        group = self.arc(pin, out)
+        if key not in group.tables:
+            raise CompareError(f"{self.where(pin, out)}: no {key} table")
+        return group.tables[key].loads[0] * self.units["cap"] / SHOW["cap"]
 
     def leakage(self):
         if not self.cell.leakage:
@@ -206,23 +323,151 @@ class Side:
             raise CompareError(f"{self.lib.path}: {self.cell.name} has no leakage_power states")
         return sum(states) / len(states) * self.units["leakage"] / SHOW["leakage"]
 
+    def leakage_driven(self, out):
+        """(mean, count) of the leakage states in which the three-state output is driven."""
+        output = self.names[out]
+        info = self.cell.pins.get(output, {})
+        condition = info.get("three_state", "").strip()
+        m = re.fullmatch(r"(!?)\s*(\w+)", condition)
+        if not m:
+            raise CompareError(f"{self.lib.path}: {self.cell.name} pin {output}: three_state "
+                               f"{condition!r} not understood")
+        name, off = m.group(2), 0 if m.group(1) else 1
+        driven = []
+        for when, value in self.cell.leakage_states.items():
+            terms = _literals(when)
+            if f"!{name}" in terms:
+                level = 0
+            elif name in terms:
+                level = 1
+            else:
+                raise CompareError(f"{self.lib.path}: {self.cell.name} leakage state {when} "
+                                   f"does not give {name}")
+            if level != off:
+                driven.append(value)
+        if not driven:
+            raise CompareError(f"{self.lib.path}: {self.cell.name} has no leakage state with "
+                               f"{output} driven")
+        return sum(driven) / len(driven) * self.units["leakage"] / SHOW["leakage"], len(driven)
+
+
+class Chain:
+    """The kit's side: its first cell, then each cell that the one before drives."""
+
+    def __init__(self, first, stages):
+        self.first = first
+        self.stages = stages          # [(Side, its input, its output)], in the order driven
+
+    def path(self, pin, out, edge, load_pf):
+        """[(side, input, output, output edge, load in pF)] through the chain for an edge at
+        the last output; each cell drives the input capacitance of the next."""
+        edges = [edge]
+        for side, a, b in reversed(self.stages):
+            sense = side.arc(a, b).sense
+            if sense == "negative_unate":
+                edge = "fall" if edge == "rise" else "rise"
+            elif sense != "positive_unate":
+                raise CompareError(f"{side.where(a, b)} is {sense or 'of no timing_sense'}, so "
+                                   "the chain's edges are not known")
+            edges.insert(0, edge)
+        loads = [side.capacitance(a) * SHOW["cap"] / 1e-12 for side, a, _ in self.stages]
+        steps = [(self.first, pin, out)] + self.stages
+        return [(side, a, b, e, load)
+                for (side, a, b), e, load in zip(steps, edges, loads + [load_pf])]
+
+    def delay(self, pin, out, key, slew_ns, load_pf):
+        if not self.stages:
+            return self.first.delay(pin, out, key, slew_ns, load_pf)
+        total, slew = 0.0, slew_ns
+        for side, a, b, edge, load in self.path(pin, out, _edge(key), load_pf):
+            total += side.delay(a, b, f"cell_{edge}", slew, load)
+            last = side.delay(a, b, f"{edge}_transition", slew, load)
+            slew = last * SHOW["time"] / 1e-9
+        return last if key.endswith("transition") else total
+
+    def internal_energy(self, pin, out, key, slew_ns, load_pf):
+        if not self.stages:
+            return self.first.internal_energy(pin, out, key, slew_ns, load_pf)
+        total, slew = 0.0, slew_ns
+        for side, a, b, edge, load in self.path(pin, out, _edge(key), load_pf):
+            total += side.internal_energy(a, b, f"{edge}_power", slew, load)
+            slew = side.delay(a, b, f"{edge}_transition", slew, load) * SHOW["time"] / 1e-9
+        return total
+
+    def sides(self):
+        return [self.first] + [side for side, _, _ in self.stages]
+
+    def capacitance(self, pin):
+        return self.first.capacitance(pin)
+
+    def leakage(self):
+        return sum(side.leakage() for side in self.sides())
+
+    def leakage_mean(self):
+        return sum(side.leakage_mean() for side in self.sides())
+
+    def state_count(self):
+        return " + ".join(str(len(side.cell.leakage_states)) for side in self.sides())
+
+
+def three_state_figures(pairing, ours, kit, pin, out, gaps):
+    """Our enable and disable tables beside the kit's table of the same output edge."""
+    figures = []
+    for family, keys in THREE_STATE:
+        for key in keys:
+            edge = OUTPUT_EDGE[(family, _edge(key))]
+            found = ours.three_state(pin, out, family, key)
+            if found is None:
+                raise CompareError(f"{ours.lib.path}: {pairing.ours} has no {family} group "
+                                   f"{pin} -> {out} with {key} ({edge})")
+            kit_found = kit.three_state(pin, out, family, key)
+            if kit_found is None and (pin, out, family, _edge(key)) not in gaps:
+                raise CompareError(f"{kit.lib.path}: {pairing.kit} has no {family} group "
+                                   f"{kit.names[pin]} -> {kit.names[out]} with {key} ({edge})")
+            for slew, load in DELAY_POINTS:
+                label = (f"{pin} to {out} {family.split('_')[-1]}", f"{key} ({edge})",
+                         f"{slew:g}", f"{load * 1e3:g}")
+                value = ours.time(ours.point(found[1], f"{ours.where(pin, out)} {found[0]} "
+                                             f"{key}", slew, load))
+                if kit_found is None:
+                    figures.append(Figure("three_state", label, value, None))
+                    continue
+                kit_value = kit.time(kit.point(kit_found[1], f"{kit.where(pin, out)} "
+                                               f"{kit_found[0]} {key}", slew, load))
+                figures.append(Figure("three_state", label, value, kit_value,
+                                      f"{kit_found[0]} {key}"))
+    return figures
+
+
+def kit_energy(kit, chain, pin, out, key, slew, load, gaps):
+    """The kit's internal energy, or None where KIT_GAPS says it has none and it has none."""
+    if (pin, out, "energy", key) in gaps:
+        table = kit.energy(pin, out).tables.get(key)
+        if table is None or (table.values.size == 1 and float(table.values.flat[0]) == 0.0):
+            return None
+    return chain.internal_energy(pin, out, key, slew, load)
+
 
 def corner_figures(pairing, our_path, kit_path):
     """Every figure of one pairing at one corner, ours beside the kit's, in display units."""
     ours_lib = _load(our_path, pairing.ours, "our")
-    kit_lib_ = _load(kit_path, pairing.kit, "kit")
-    same_thresholds(ours_lib, kit_lib_)
+    kit_libs = [_load(kit_path, name, "kit") for name in pairing.kit_cells]
+    for lib in kit_libs:
+        same_thresholds(ours_lib, lib)
     mapped = dict(pairing.pins)
     ours = Side(ours_lib, ours_lib.cell(pairing.ours), units(ours_lib), {a: a for a in mapped})
-    kit = Side(kit_lib_, kit_lib_.cell(pairing.kit), units(kit_lib_), mapped)
-    table = CELLS[pairing.ours]
-    inputs = [p.name for p in table.pins if p.direction == "input"]
-    outputs = [p.name for p in table.pins if p.direction == "output"]
+    first = Side(kit_libs[0], kit_libs[0].cell(pairing.kit), units(kit_libs[0]), mapped)
+    stages = [(Side(lib, lib.cell(name), units(lib), {a: a, b: b}), a, b)
+              for lib, (name, a, b) in zip(kit_libs[1:], pairing.then)]
+    kit = Chain(first, stages)
+    gaps = set() if pairing.then else KIT_GAPS.get(pairing.kit, set())
+    inputs = [p.name for p in CELLS[pairing.ours].pins if p.direction == "input"]
+    by_output = roles(pairing.ours)
     figures = []
 
     # delay and transition
-    for out in outputs:
-        for pin in inputs:
+    for out, (data, _) in by_output.items():
+        for pin in data:
             for key in DELAY_TABLES:
                 for slew, load in DELAY_POINTS:
                     label = (f"{pin} to {out}", key, f"{slew:g}", f"{load * 1e3:g}")
@@ -230,38 +475,66 @@ def corner_figures(pairing, our_path, kit_path):
                                           ours.delay(pin, out, key, slew, load),
                                           kit.delay(pin, out, key, slew, load)))
 
-    # input pin capacitance
+    # enable and disable
+    for out, (_, enables) in by_output.items():
+        for pin in enables:
+            figures += three_state_figures(pairing, ours, first, pin, out, gaps)
+
+    # pin capacitance; a three-state output with its driver off, and where its tables begin
     for pin in inputs:
         figures.append(Figure("capacitance", (pin,), ours.capacitance(pin),
                               kit.capacitance(pin)))
+    for out, (data, enables) in by_output.items():
+        if not enables:
+            continue
+        for key, name in (("capacitance", f"{out} with the driver off"),
+                          ("rise_capacitance", f"{out} with the driver off, rise_capacitance"),
+                          ("fall_capacitance", f"{out} with the driver off, fall_capacitance")):
+            figures.append(Figure("capacitance", (name,), ours.capacitance(out, key),
+                                  first.capacitance(out, key)))
+        for key in ("cell_rise", "cell_fall"):
+            name = f"first load point of {data[0]} to {out} {key}"
+            figures.append(Figure("capacitance", (name,), ours.first_load(data[0], out, key),
+                                  first.first_load(data[0], out, key), ratio=False))
 
     # leakage
     figures.append(Figure("leakage", ("cell_leakage_power",), ours.leakage(), kit.leakage()))
     states = f"mean of the states ({len(ours.cell.leakage_states)} ours, " \
-             f"{len(kit.cell.leakage_states)} kit's)"
+             f"{kit.state_count()} kit's)"
     figures.append(Figure("leakage", (states,), ours.leakage_mean(), kit.leakage_mean()))
+    for out, (_, enables) in by_output.items():
+        if enables:
+            (mine, n_ours), (theirs, n_kit) = ours.leakage_driven(out), first.leakage_driven(out)
+            figures.append(Figure("leakage", (f"mean of the states with {out} driven "
+                                              f"({n_ours} ours, {n_kit} kit's)",), mine, theirs))
 
     # internal energy
     slew, load = ENERGY_POINT
-    for out in outputs:
-        for pin in inputs:
-            ours_energy, kit_energy = ([side.internal_energy(pin, out, key, slew, load)
-                              for key in ENERGY_TABLES] for side in (ours, kit))
-            for key, a, b in zip(ENERGY_TABLES, ours_energy, kit_energy):
+    for out, (data, enables) in by_output.items():
+        for pin in [p for p in inputs if p in data or p in enables]:
+            ours_energy = [ours.internal_energy(pin, out, key, slew, load)
+                           for key in ENERGY_TABLES]
+            kit_energies = [kit_energy(first, kit, pin, out, key, slew, load, gaps)
+                            for key in ENERGY_TABLES]
+            for key, a, b in zip(ENERGY_TABLES, ours_energy, kit_energies):
                 figures.append(Figure("energy", (f"{pin} to {out}", key), a, b))
             # libraries may book the load's charge to either edge; the sum compares
+            both = None if None in kit_energies else sum(kit_energies)
             figures.append(Figure("energy", (f"{pin} to {out}", " + ".join(ENERGY_TABLES)),
-                                  sum(ours_energy), sum(kit_energy)))
+                                  sum(ours_energy), both))
     return figures
 
 
 def pairings(kit_paths):
-    """Every built cell with each kit cell it is compared with, pins read from the kit's Liberty."""
+    """Every built cell with each kit cell or chain it is compared with, pins read from the
+    kit's Liberty."""
     found = []
     for name in BUILT:
-        for kit_name in targets(name):
-            kit_cell = _load(kit_paths[CORNERS[0]], kit_name, "kit").cell(kit_name)
-            found.append(pair(name, kit_cell))
+        if CELLS[name].kind == "tap" or not CELLS[name].function:
+            continue
+        for chain in targets(name):
+            cells = [_load(kit_paths[CORNERS[0]], kit, "kit").cell(kit) for kit in chain]
+            found.append(pair(name, *cells))
     return found
 
 
@@ -273,6 +546,9 @@ def compare(lib_dir, kit_paths=None, corners=CORNERS):
     missing Liberty file, cell, pin, arc or table fails, naming it."""
     if kit_paths is None:
         kit_paths = {corner: kit_lib(corner) for corner in corners}
+    for corner in corners:
+        if not os.path.isfile(our_lib(lib_dir, corner)):
+            raise CompareError(f"our Liberty file missing: {our_lib(lib_dir, corner)}")
     return [(p, {corner: corner_figures(p, our_lib(lib_dir, corner), kit_paths[corner])
                  for corner in corners})
             for p in pairings(kit_paths)]
@@ -281,15 +557,12 @@ def compare(lib_dir, kit_paths=None, corners=CORNERS):
 # --- rendering ------------------------------------------------------------------------
 
 SECTIONS = (
-    ("delay", "Delay and transition (ps)",
-     "Each arc without a `when` (ours: the slowest side state), at input slew and output load.",
-     ("arc", "table", "slew (ns)", "load (fF)"), "{:.1f}"),
-    ("capacitance", "Input pin capacitance (fF)", "", ("pin",), "{:.2f}"),
-    ("leakage", "Leakage (pW)", "", ("figure",), "{:.1f}"),
-    ("energy", "Internal energy at 0.1 ns and 10 fF (fJ)",
-     "Each arc's internal_power without a `when`, per output edge and for both edges. The sum\n"
-     "is the one to compare, since libraries may book the load's charge to different edges.",
-     ("arc", "table"), "{:.2f}"),
+    ("delay", "Delay and transition (ps)", ("arc", "table", "slew (ns)", "load (fF)"), "{:.1f}"),
+    ("three_state", "Enable and disable (ps)", ("arc", "table", "slew (ns)", "load (fF)"),
+     "{:.1f}"),
+    ("capacitance", "Input pin capacitance (fF)", ("pin",), "{:.2f}"),
+    ("leakage", "Leakage (pW)", ("figure",), "{:.1f}"),
+    ("energy", "Internal energy at 0.1 ns and 10 fF (fJ)", ("arc", "table"), "{:.2f}"),
 )
 
 
@@ -299,18 +572,125 @@ def ratio(ours, kit, where):
     return ours / kit
 
 
+def wrap(paragraphs):
+    """Paragraphs as lines of at most 88 characters, a blank line between; a list is kept as
+    lines (a table)."""
+    lines = []
+    for paragraph in paragraphs:
+        if lines:
+            lines.append("")
+        lines += paragraph if isinstance(paragraph, list) else textwrap.wrap(paragraph, 88)
+    return lines
+
+
+def notes(section, pairing, figures):
+    """The lines under a section's title, from the pairing and its figures at one corner."""
+    chain = pairing.then
+    enables = [pin for _, pins in roles(pairing.ours).values() for pin in pins]
+    shown = [f for f in figures if f.section == section]
+    gaps = sorted({" ".join(f.label[:2]) for f in shown if f.kit is None
+                   and " + " not in f.label[1]})
+    sums = any(f.kit is None and " + " in f.label[1] for f in shown)
+    paragraphs = []
+    if section == "delay":
+        paragraphs.append("Each arc without a `when` (ours: the slowest side state), at input "
+                          "slew and output load.")
+        if chain:
+            first, (name, pin, out) = pairing.kit, chain[-1]
+            paragraphs.append(
+                f"The kit's figure is the chain's: {first}'s table at the input slew into the "
+                f"capacitance of {pin} of {name}, then {name}'s table at {first}'s output "
+                "transition and the load. Delays add and the transition is the last cell's. "
+                f"Each edge of our output is that edge of {name}'s {out}, reached through the "
+                f"edge of {first}'s output that {name}'s timing_sense gives.")
+        if enables:
+            paragraphs.append(
+                "Loads are each table's own axis, total_output_net_capacitance. The kit's axis "
+                "for a three-state output begins at 1 fF plus the output's own capacitance, "
+                "ours at 1 fF (the last rows of the capacitance table), so at one table load "
+                "the kit's cell drives less outside load than ours.")
+    elif section == "three_state":
+        paragraphs.append(
+            "Our three_state_enable and three_state_disable groups hold both output edges each. "
+            "Each of our tables stands beside the kit's table of the same output edge, taken "
+            "from a kit group of the same family with both edges, or from the family's _rise "
+            "group for Z to 1 and 0 to Z and its _fall group for Z to 0 and 1 to Z.")
+        seen = {}
+        for f in shown:
+            family = "three_state_" + f.label[0].split()[-1]
+            key, edge = f.label[1].rstrip(")").split(" (")
+            seen.setdefault((family, key, edge), f.kit_from or "none")
+        paragraphs.append(["| our table | output edge | kit's table |", "|---|---|---|"]
+                          + [f"| {family} {key} | {edge} | {kit} |"
+                             for (family, key, edge), kit in seen.items()])
+        paragraphs.append(
+            "Our disable delay runs from the enable input's 50% point until the current the "
+            "cell drives into an output held at half VDD falls to a tenth, so it does not "
+            "depend on the load. The kit's Liberty does not say how it measured its own. Both "
+            "libraries repeat the disable delay in the disable group's transition tables, "
+            "which are left out here.")
+    elif section == "leakage":
+        if chain:
+            paragraphs.append(f"The kit's figures are the sums over {pairing.kit_title}.")
+        if enables:
+            paragraphs.append(
+                f"Our states include those in which {', '.join(enables)} turns the output off. "
+                "The kit's states are only those with the output driven, so the last row is the "
+                "one to compare.")
+    elif section == "energy":
+        text = ("Each arc's internal_power without a `when`, per output edge and for both edges. "
+                "The sum is the one to compare, since libraries may book the load's charge to "
+                "different edges.")
+        if chain:
+            text += (" The kit's figure is the sum over the chain, each cell at its own output "
+                     "edge, input slew and load as for the delay.")
+        if enables:
+            text += (f" The internal_power of {', '.join(enables)} is that of enabling the "
+                     "output: rise_power for Z to 1, fall_power for Z to 0.")
+        paragraphs.append(text)
+    if gaps:
+        why = ("its table there is missing or a scalar 0" if section == "energy" else
+               "it has no timing group for that output edge")
+        paragraphs.append(
+            f"The kit's Liberty gives no figure for {', '.join(gaps)}"
+            + (", nor so for the sum that includes it" if sums else "")
+            + f": {why}. These rows show none.")
+    return wrap(paragraphs)
+
+
+def title(section, default, pairing):
+    if section == "capacitance" and any(pins for _, pins in roles(pairing.ours).values()):
+        return "Input and three-state output capacitance (fF)"
+    return default
+
+
 def render(results, corners=CORNERS):
     """Markdown sections, one per pairing, corners side by side."""
     lines = []
     for pairing, by_corner in results:
-        renamed = [f"our {a} is the kit's {b}" for a, b in pairing.pins if a != b]
-        lines += ["", f"## {pairing.ours} beside {pairing.kit}", ""]
-        if renamed:
-            lines += [f"Pins by name, except that {', '.join(renamed)}.", ""]
-        for section, title, note, columns, fmt in SECTIONS:
-            lines += [f"### {title}", ""]
+        enables = any(pins for _, pins in roles(pairing.ours).values())
+        if not lines or lines[-1] != "":
+            lines.append("")
+        lines += [f"## {pairing.ours} beside {pairing.kit_title}", ""]
+        if pairing.then:
+            (ours_out, kit_out) = pairing.pins[-1]
+            links = [f"{pairing.kit}'s {kit_out}"] + [f"{name}'s {pin}" for name, pin, _ in
+                                                     pairing.then]
+            name, _, last = pairing.then[-1]
+            lines += wrap([f"Inputs by name into {pairing.kit}. {' drives '.join(links)}, and "
+                           f"our {ours_out} is {name}'s {last}."]) + [""]
+        else:
+            renamed = [f"our {a} is the kit's {b}" for a, b in pairing.pins if a != b]
+            if renamed:
+                lines += [f"Pins by name, except that {', '.join(renamed)}.", ""]
+        for section, default, columns, fmt in SECTIONS:
+            if section == "three_state" and not enables:
+                continue
+            first = by_corner[corners[0]]
+            lines += [f"### {title(section, default, pairing)}", ""]
+            note = notes(section, pairing, first)
             if note:
-                lines += [note, ""]
+                lines += note + [""]
             head = list(columns)
             for corner in corners:
                 short = corner.split("_")[0]
@@ -319,11 +699,20 @@ def render(results, corners=CORNERS):
             rows = {}
             for corner in corners:
                 for fig in by_corner[corner]:
-                    if fig.section == section:
-                        where = f"{pairing.ours} {' '.join(fig.label)} at {corner}"
-                        rows.setdefault(fig.label, []).extend([
-                            fmt.format(fig.ours), fmt.format(fig.kit),
-                            f"{ratio(fig.ours, fig.kit, where):.3f}"])
+                    if fig.section != section:
+                        continue
+                    where = f"{pairing.ours} {' '.join(fig.label)} at {corner}"
+                    if fig.kit is None:
+                        cells = [fmt.format(fig.ours), "none", "-"]
+                    elif not fig.ratio:
+                        cells = [fmt.format(fig.ours), fmt.format(fig.kit), "-"]
+                    else:
+                        cells = [fmt.format(fig.ours), fmt.format(fig.kit),
+                                 f"{ratio(fig.ours, fig.kit, where):.3f}"]
+                    rows.setdefault(fig.label, []).extend(cells)
+            if not rows:
+                raise CompareError(f"{pairing.ours} beside {pairing.kit_title}: no {section} "
+                                   "figures")
             for label, cells in rows.items():
                 if len(cells) != 3 * len(corners):
                     raise CompareError(f"{pairing.ours}: {' '.join(label)} missing at a corner")

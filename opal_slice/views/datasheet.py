@@ -3,10 +3,11 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
-from opal_slice import libread, tech, template
+from opal_slice import libread, logic, tech, template
 from opal_slice.char import setup
 from opal_slice.cells.table import CELLS
 from opal_slice.views import units
@@ -25,6 +26,12 @@ EDGES = {
     "combinational": {"rise": "rise", "fall": "fall"},
     "three_state_enable": {"rise": "Z to 1", "fall": "Z to 0"},
     "three_state_disable": {"rise": "0 to Z", "fall": "1 to Z"},
+}
+# tables each arc without a when must give, by timing_type family
+REQUIRED = {
+    "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "three_state_enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "three_state_disable": ("cell_rise", "cell_fall"),
 }
 THRESHOLDS = ("input_threshold_pct_rise", "output_threshold_pct_rise",
               "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise")
@@ -139,29 +146,96 @@ def family(kind, what):
 
 # --- sections ----------------------------------------------------------------------------------
 
+def functions(cell):
+    """{output: (three_state condition or '', data inputs, enable inputs)} from the cell table."""
+    found = {}
+    try:
+        for out, (_, node) in logic.outputs(cell.function).items():
+            data, enables = logic.roles(node)
+            found[out] = (logic.three_state(node), data, enables)
+    except logic.LogicError as exc:
+        raise DatasheetError(f"{cell.name}: function not understood ({exc})") from exc
+    return found
+
+
+def condition_text(cond):
+    """A Liberty condition in words: 'TE_B = 1' for TE_B, 'EN = 0' for !EN."""
+    words = cond.replace(" ", "")
+    if re.fullmatch(r"!?\w+", words):
+        return f"{words.lstrip('!')} = {0 if words.startswith('!') else 1}"
+    return f"{cond} holds"
+
+
 def pins_section(cell, libs, labels):
-    rows = []
+    three = {out: cond for out, (cond, _, _) in functions(cell).items() if cond}
+    rows, off = [], []
     for pin in cell.pins:
-        row = [pin.name, pin.direction, pin.layer]
+        direction = pin.direction + (" (three-state)" if pin.name in three else "")
+        row = [pin.name, direction, pin.layer]
         for corner, (library, lib_cell, scale) in libs.items():
             if pin.use in SUPPLY_USES:
                 row.append("supply")
                 continue
             if pin.name not in lib_cell.pins:
                 raise DatasheetError(f"{library.path}: {cell.name} has no pin {pin.name}")
-            value = lib_cell.pins[pin.name].get("capacitance")
+            info = lib_cell.pins[pin.name]
+            if bool(info.get("three_state")) != (pin.name in three):
+                raise DatasheetError(f"{library.path}: {cell.name} pin {pin.name} has three_state "
+                                     f"{info.get('three_state', 'none')!r}, the cell table's "
+                                     f"function {three.get(pin.name, 'none')!r}")
+            value = info.get("capacitance")
             if value is None:
-                if pin.direction == "input":
+                if pin.direction == "input" or pin.name in three:
                     raise DatasheetError(f"{library.path}: {cell.name} pin {pin.name} "
                                          "has no capacitance")
                 row.append("-")
             else:
                 row.append(sig3(value * scale["capacitance"] / 1e-15))
+            if pin.name in three:
+                edges = []
+                for key in ("rise_capacitance", "fall_capacitance"):
+                    if key not in info:
+                        raise DatasheetError(f"{library.path}: {cell.name} pin {pin.name} "
+                                             f"has no {key}")
+                    edges.append(sig3(info[key] * scale["capacitance"] / 1e-15))
+                off.append((pin.name, labels[corner], edges))
         rows.append(row)
     header = ["pin", "direction", "layer"] + [f"capacitance {labels[c]} (fF)" for c in libs]
-    return (["## Pins", ""] + table_rows(header, rows)
-            + ["", "Supplies are the Metal1 rails. An output shows a capacitance only where the "
-               "Liberty gives one (a three-state output).", ""])
+    lines = (["## Pins", ""] + table_rows(header, rows)
+             + ["", "Supplies are the Metal1 rails. An output shows a capacitance only where the "
+                "Liberty gives one (a three-state output).", ""])
+    for out, cond in three.items():
+        figures = ", ".join(f"{label} {rise} and {fall} fF" for name, label, (rise, fall) in off
+                            if name == out)
+        lines += [f"{out} floats while {condition_text(cond)} (Liberty three_state \"{cond}\"). "
+                  "Its capacitance is "
+                  f"that of the output with the driver off, the mean of rising and falling: "
+                  f"{figures}.", ""]
+    return lines
+
+
+def check_arcs(cell, libs):
+    """Every arc the cell table's function calls for, without a when and with its tables, at
+    every corner: a combinational arc from each data input, enable and disable arcs from each
+    enable input."""
+    wanted = []
+    for out, (_, data, enables) in functions(cell).items():
+        wanted += [(pin, out, "combinational") for pin in sorted(data)]
+        wanted += [(pin, out, name) for pin in sorted(enables)
+                   for name in ("three_state_enable", "three_state_disable")]
+    for library, lib_cell, _ in libs.values():
+        for related, output, name in wanted:
+            tables = set()
+            for arc in lib_cell.arcs:
+                if (arc.related, arc.output, arc.when) == (related, output, "") and \
+                        family(arc.kind, f"{library.path}: {cell.name}") == name:
+                    tables |= set(arc.tables)
+            what = f"{library.path}: {cell.name} {name} arc {related} to {output} without a when"
+            if not tables:
+                raise DatasheetError(f"{what} missing")
+            missing = [key for key in REQUIRED[name] if key not in tables]
+            if missing:
+                raise DatasheetError(f"{what} has no {', '.join(missing)}")
 
 
 def arc_keys(cell, libs):
@@ -196,6 +270,9 @@ def timing_section(cell, libs, labels):
         rows = []
         for key, arc_family in keys:
             related, output, when, kind = key
+            # a released output makes no edge; the Liberty repeats the delay as its transition
+            if arc_family == "three_state_disable" and title.startswith("Transition"):
+                continue
             name = (f"{cell.name} arc {related} to {output}"
                     + (f" when {when}" if when else "") + f" ({kind})")
             for corner, (library, _, _) in libs.items():
@@ -213,12 +290,35 @@ def timing_section(cell, libs, labels):
                 for corner, (library, _, scale) in libs.items():
                     table = arcs[corner][key].tables[table_name]
                     what = f"{library.path}: {name} {table_name}"
-                    row += [sig3(at(table, slew, load, scale, what) * scale["time"] / 1e-9)
-                            for _, slew, load in POINTS]
+                    values = [at(table, slew, load, scale, what) for _, slew, load in POINTS]
+                    # the page says a disable delay does not depend on the load
+                    if arc_family == "three_state_disable" and \
+                            abs(values[0] - values[1]) > 1e-6 * max(abs(values[0]), 1e-12):
+                        raise DatasheetError(f"{what}: a disable delay that depends on the load "
+                                             f"({values[0]:g} at a, {values[1]:g} at b)")
+                    row += [sig3(value * scale["time"] / 1e-9) for value in values]
                 rows.append(row)
         header = ["arc", "when", "output"] + [f"{labels[c]} {p[0]}" for c in libs for p in POINTS]
         sections += [f"### {title}", ""] + table_rows(header, rows) + [""]
-    return sections
+    return three_state_notes(keys) + sections
+
+
+def three_state_notes(keys):
+    """How the enable and disable delays are taken, for a cell with such arcs."""
+    enables = sorted({(related, output) for (related, output, _, _), name in keys
+                      if name == "three_state_disable"})
+    if not enables:
+        return []
+    pins = ", ".join(related for related, _ in enables)
+    return [
+        f"An enable delay (Z to 1, Z to 0) runs from {pins} at 50% to the output at 50%, the "
+        "output starting from the other rail. A disable delay (0 to Z, 1 to Z) runs from "
+        f"{pins} at 50% until the current the cell drives into an output held at half VDD "
+        "falls to a tenth of its value before the edge. It does not depend on the load, so "
+        "points a and b are equal, and it may be negative when a slow edge turns the driver "
+        "off before it crosses 50%. The Liberty repeats it in the disable arc's transition "
+        "tables; a released output makes no edge, so the transition table leaves it out.",
+        ""]
 
 
 def energy_section(cell, libs, labels):
@@ -255,11 +355,14 @@ def energy_section(cell, libs, labels):
         rows.append(row)
     header = ["arc", "when"] + [f"{labels[c]} {edge} (fJ)" for c in libs
                                 for edge in ("rise", "fall")]
-    return (["## Internal energy", "",
-             f"Energy drawn inside the cell per output edge at point {ENERGY_POINT[0]} "
-             f"({ENERGY_POINT[1]} ns, {ENERGY_POINT[2]:g} fF), the load's own charge left out "
-             "as Liberty defines it.", ""]
-            + table_rows(header, rows) + [""])
+    enables = sorted({pin for _, (_, _, pins) in functions(cell).items() for pin in pins})
+    note = [f"Energy drawn inside the cell per output edge at point {ENERGY_POINT[0]} "
+            f"({ENERGY_POINT[1]} ns, {ENERGY_POINT[2]:g} fF), the load's own charge left out "
+            "as Liberty defines it.", ""]
+    if enables:
+        note += [f"The energy of {', '.join(enables)} is that of enabling the output: rise is "
+                 "Z to 1, fall is Z to 0.", ""]
+    return ["## Internal energy", ""] + note + table_rows(header, rows) + [""]
 
 
 def leakage_section(cell, libs, labels):
@@ -279,7 +382,11 @@ def leakage_section(cell, libs, labels):
     rows = [["mean of the states"] + [sig3(sum(v.values()) / len(v)) for v in per_corner.values()]]
     rows += [[state] + [sig3(per_corner[c][state]) for c in libs] for state in states]
     header = ["state"] + [f"{labels[c]} (nW)" for c in libs]
-    return ["## Leakage", ""] + table_rows(header, rows) + [""]
+    lines = ["## Leakage", ""] + table_rows(header, rows) + [""]
+    for out, (cond, _, _) in functions(cell).items():
+        if cond:
+            lines += [f"{out} floats in the states with {condition_text(cond)}.", ""]
+    return lines
 
 
 def signoff_section(items, report_path):
@@ -374,6 +481,7 @@ def make_page(name, report_path, lib_dir, commit, limits=LIMITS):
         f"{delay_pct:g}% of the output's, transition from {slew_low:g}% to {slew_high:g}%.",
         "",
     ]
+    check_arcs(cell, libs)
     lines += timing_section(cell, libs, labels)
     lines += energy_section(cell, libs, labels)
     lines += leakage_section(cell, libs, labels)
