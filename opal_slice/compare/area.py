@@ -1,9 +1,7 @@
 """Area of each built opal-slice cell beside the kit cells that the cell table compares it with."""
-import argparse
 import json
 import os
 import subprocess
-import sys
 
 from opal_slice import tech, template
 from opal_slice.cells.table import BUILT, CELLS
@@ -104,29 +102,3 @@ def table(areas, sizes):
             lines.append(f"| {name} | {width:.2f} | {area / width:.2f} | {area:.3f}"
                          f" | {named} | {kit_area:.3f} | {area / kit_area:.3f} |")
     return lines
-
-
-def main(argv=None):
-    ap = argparse.ArgumentParser(
-        prog="python3 -m opal_slice.compare.area", description=__doc__,
-        epilog="Our areas are signoff's figures CELL.area_um2 of this run's report.json, the "
-               "kit's the SIZE of each kit cell in the kit's standard-cell LEF. A missing "
-               "report, figure or kit cell fails.")
-    ap.add_argument("--report", default="build/signoff/opal/report.json")
-    ap.add_argument("--out", default="build/reports/comparison.md")
-    args = ap.parse_args(argv)
-    try:
-        text = render(our_areas(args.report), kit_sizes(kit_cell_lef()), source_commit(),
-                      os.cpu_count())
-    except (CompareError, tech.TechError) as exc:
-        print(f"compare: error: {exc}", file=sys.stderr)
-        return 1
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    with open(args.out, "w") as f:
-        f.write(text)
-    print(f"compare: wrote {args.out}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
