@@ -11,6 +11,9 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DP4 = os.path.join(REPO, "block", "opal_dp4.toml")
 LEF = os.path.join(REPO, "lef")
 ROUTED = os.path.join(REPO, "build", "block", "opal_dp4.def")
+# Metal2 pins of opal_dp4: 4 bits of mux2 (3), mux2i (3), mux2 (3) and einvn (2) pins, and 24
+# block pins (a, b, c, d in; y and bus out)
+PIN_SHAPES = 4 * (3 + 3 + 3 + 2) + 24
 
 GOOD = """name = "t"
 bits = 2
@@ -79,13 +82,16 @@ def test_dp4_placement_rows_taps_and_flips():
     assert by_name["sel_c_0"].y - by_name["sel_ab_0"].y == 4200
     assert by_name["sel_c_0"].orient == "FS" and by_name["sel_ab_0"].orient == "N"
     assert {p.cell for p in placement.components if p.name.startswith("tap_")} == {"opal_tap"}
-    assert len([p for p in placement.components if p.cell == "opal_tap"]) == 4
+    # a tap at both ends of each of the four slices
+    assert len([p for p in placement.components if p.cell == "opal_tap"]) == 8
     assert placement.core[0] % 480 == 0 and placement.core[1] % 420 == 0
 
 
 def test_missing_lef_fails_naming_it(tmp_path):
-    shutil.copy(os.path.join(LEF, "opal_tap.lef"), tmp_path)
-    with pytest.raises(place.PlacementError, match="no LEF of opal_mux2_1"):
+    for name in os.listdir(LEF):
+        if name != "opal_mux2i_1.lef":
+            shutil.copy(os.path.join(LEF, name), tmp_path)
+    with pytest.raises(place.PlacementError, match="no LEF of opal_mux2i_1"):
         place.place(description.load(DP4), str(tmp_path))
 
 
@@ -134,13 +140,13 @@ def test_placed_dp4_pins_on_tracks(tmp_path):
     path = tmp_path / "placed.def"
     path.write_text(place.write_def(design, placement, place.pins(design, placement), "test"))
     bad, count = tracks.off_track(str(path), LEF)
-    assert bad == [] and count == 40
+    assert bad == [] and count == PIN_SHAPES
 
 
 def test_routed_dp4_pins_on_tracks():
     assert os.path.isfile(ROUTED), f"{ROUTED} missing: `make block` first"
     bad, count = tracks.off_track(ROUTED, LEF)
-    assert bad == [] and count == 40
+    assert bad == [] and count == PIN_SHAPES
 
 
 def test_a_pin_5nm_off_its_track_fails(tmp_path):
