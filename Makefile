@@ -9,8 +9,8 @@ export PDK := ihp-sg13g2
 OPAL_JOBS ?= $(shell nproc)
 export OPAL_JOBS
 
-CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1 opal_tap
-LOGIC_CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1
+CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1 opal_ebufn_4 opal_tap
+LOGIC_CELLS := opal_mux2_1 opal_mux2i_1 opal_einvn_1 opal_ebufn_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS   := $(CELLS:%=build/gds/%.gds)
 NETS  := $(CELLS:%=build/xschem/%.spice)
@@ -22,13 +22,15 @@ VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := build/block/opal_dp4
 SIGNOFF_CONFIG := signoff/opal.toml
+ASSEMBLY_CONFIG := signoff/opal_assemblies.toml
 REPORT := build/signoff/opal/report.json
 
-.PHONY: all deps cells gds netlists lef extracted char verilog block build check-ties signoff \
-        reports test pytest pending select-paths views compare-block clean
+.PHONY: all deps cells gds netlists lef extracted char verilog block assemblies build check-ties \
+        signoff signoff-assemblies reports test pytest pending select-paths views compare-block \
+        clean
 .DELETE_ON_ERROR:
 
-all: build signoff reports pending
+all: build signoff signoff-assemblies reports pending
 
 # `make` and `make test` install the Python packages when missing; the tools must be on PATH
 deps: build/.deps
@@ -107,12 +109,29 @@ $(BLOCK).gds: $(BLOCK).def $(GDS) $(LEFS) block/stream.py
 	  --top opal_dp4 --out $@
 
 block: $(BLOCK).v $(BLOCK).odb $(BLOCK).gds
-build: cells extracted char verilog block
+
+# --- assemblies: drawn from the cells' own GDS, judged in their own configuration ------------
+build/gds/opal_tile4x4.gds: opal_slice/cells/opal_tile4x4.py $(GDS) | build/.deps
+	$(PYTHON) -m opal_slice.cells.opal_tile4x4 build/gds
+
+build/xschem/opal_tile4x4.spice: xschem/opal_tile4x4.sch xschem/opal_tile4x4.sym $(NETS) \
+                                 opal_slice/views/xschem_export.py | build/.deps
+	$(PYTHON) -m opal_slice.views.xschem_export -o build/xschem opal_tile4x4
+
+build/lef/opal_tile4x4.lef: build/gds/opal_tile4x4.gds opal_slice/views/lef.py
+	$(PYTHON) -m opal_slice.views.lef opal_tile4x4
+
+assemblies: build/gds/opal_tile4x4.gds build/xschem/opal_tile4x4.spice build/lef/opal_tile4x4.lef
+
+build: cells extracted char verilog block assemblies
 
 # --- sign-off and reports ----------------------------------------------------------------
 # signoff empties build/signoff/opal/ on every run: everything after it reads this run's report.
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
+
+signoff-assemblies: assemblies
+	signoff run $(ASSEMBLY_CONFIG)
 
 $(REPORT):
 	@echo "no signoff report at $(REPORT): run 'make signoff' first"; exit 1
@@ -137,7 +156,7 @@ pending:
 pytest: build
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 
-test: build pytest check-ties signoff reports
+test: build pytest check-ties signoff signoff-assemblies reports
 	$(PYTHON) -m pytest -q tests/after_signoff
 	@test -z "$$(git status --porcelain lef lib verilog datasheets doc)" || \
 	  { git status --porcelain lef lib verilog datasheets doc; \

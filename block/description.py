@@ -31,6 +31,12 @@ class Design:
     def instance(self, row, bit):
         return f"{row.name}_{bit}"
 
+    def cell_of(self, instance):
+        for row in self.rows:
+            if instance.startswith(f"{row.name}_") and instance[len(row.name) + 1:].isdigit():
+                return row.cell
+        raise DescriptionError(f"no row makes instance {instance}")
+
     def data_ports(self):
         return [p for p in self.inputs + self.outputs if self.is_bus(p)]
 
@@ -106,7 +112,9 @@ def check(design):
     ports_in = set(port_nets(design, design.inputs))
     ports_out = set(port_nets(design, design.outputs))
     for net, pins in sorted(drivers.items()):
-        if len(pins) > 1:
+        # a bus may have several drivers if every one of them is a three-state output
+        shared = all(CELLS[design.cell_of(pin.split("/")[0])].kind == "tristate" for pin in pins)
+        if len(pins) > 1 and not shared:
             raise DescriptionError(f"net {net} has more than one driver: {', '.join(pins)}")
         if net in ports_in:
             raise DescriptionError(f"net {net} is a block input and driven by {pins[0]}")

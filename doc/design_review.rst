@@ -115,7 +115,9 @@ step of the flow fails loudly or a figure is understated; *low*, a cost or a bud
      - About 9,400 transients a corner on a 190-device netlist, over 2 hours of CPU.
      - low
      - Assemblies get drc, lvs, pex and lef only, in a second configuration.
-     - Not built: pending project:assembly:opal_tile4x4.
+     - signoff/opal_assemblies.toml judges opal_tile4x4 by drc, lvs, pex and lef, with a bench
+       that drives one vector through every row standing in for logic (benches/tile_rows.sp);
+       liberty and arcs are not applicable there, and ``make test`` runs it (doc/budget.md).
    * - 12
      - CI time on 2 cores rests on two unmeasured unit costs
      - A transient of 0.1 s or more puts the run past 60 minutes; a kept 784-point sweep holds
@@ -199,7 +201,8 @@ step of the flow fails loudly or a figure is understated; *low*, a cost or a bud
      - medium
      - A second configuration, signoff/opal_assemblies.toml, with row = false and CLASS BLOCK
        LEF; abutment of the cells is judged in the main configuration.
-     - Not built: pending project:case:assemblies_config.
+     - signoff/opal_assemblies.toml (``row = false``, the tile's LEF CLASS BLOCK) passes in
+       ``make test`` beside the main configuration, which judges the cells' abutment.
 
 The two select paths of opal_mux2_1 (case C4)
 ---------------------------------------------

@@ -11,9 +11,9 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DP4 = os.path.join(REPO, "block", "opal_dp4.toml")
 LEF = os.path.join(REPO, "lef")
 ROUTED = os.path.join(REPO, "build", "block", "opal_dp4.def")
-# Metal2 pins of opal_dp4: 4 bits of mux2 (3), mux2i (3), mux2 (3) and einvn (2) pins, and 24
-# block pins (a, b, c, d in; y and bus out)
-PIN_SHAPES = 4 * (3 + 3 + 3 + 2) + 24
+# Metal2 pins of opal_dp4: 4 bits of mux2 (3), mux2 (3), mux2i (3), einvn (2) and ebufn_4 (2)
+# pins, and 24 block pins (a, b, c, d in; y and bus out)
+PIN_SHAPES = 4 * (3 + 3 + 3 + 2 + 2) + 24
 
 GOOD = """name = "t"
 bits = 2
@@ -82,8 +82,9 @@ def test_dp4_placement_rows_taps_and_flips():
     assert by_name["sel_c_0"].y - by_name["sel_ab_0"].y == 4200
     assert by_name["sel_c_0"].orient == "FS" and by_name["sel_ab_0"].orient == "N"
     assert {p.cell for p in placement.components if p.name.startswith("tap_")} == {"opal_tap"}
-    # a tap at both ends of each of the four slices
-    assert len([p for p in placement.components if p.cell == "opal_tap"]) == 8
+    # a tap at both ends of each of the six slices (opal_ebufn_4's row is two high)
+    assert len([p for p in placement.components if p.cell == "opal_tap"]) == 12
+    assert by_name["buffer_0"].orient == "N" and by_name["buffer_0"].y - by_name["sel_ab_0"].y == 4 * 4200
     assert placement.core[0] % 480 == 0 and placement.core[1] % 420 == 0
 
 
@@ -175,3 +176,34 @@ def test_garbled_or_missing_def_fails(tmp_path):
     (tmp_path / "bad.def").write_text("DESIGN x ;\n")
     with pytest.raises(tracks.TrackError, match="no UNITS or DIEAREA"):
         tracks.off_track(str(tmp_path / "bad.def"), LEF)
+
+
+def test_a_bus_may_have_several_three_state_drivers_only(tmp_path):
+    bus = GOOD.replace('outputs = ["y"]', 'outputs = ["y", "z"]').replace(
+        'inputs = ["a", "b", "s"]', 'inputs = ["a", "b", "s", "e0", "e1"]') + """
+[[row]]
+name = "r1"
+cell = "opal_einvn_1"
+data = { A = "y[{b}]", Z = "z[{b}]" }
+control = { TE_B = "e0" }
+[[row]]
+name = "r2"
+cell = "opal_einvn_1"
+data = { A = "y[{b}]", Z = "z[{b}]" }
+control = { TE_B = "e1" }
+"""
+    design = description.load(write(tmp_path, bus))
+    assert design.connections["r2_1"]["Z"] == "z[1]"
+    # a static output on the bus beside a three-state one is a short
+    mixed = bus + """
+[[row]]
+name = "r3"
+cell = "opal_mux2_1"
+data = { A0 = "a[{b}]", A1 = "b[{b}]", Y = "z[{b}]" }
+control = { S = "s" }
+"""
+    with pytest.raises(description.DescriptionError, match=r"net z\[0\] has more than one"):
+        description.load(write(tmp_path, mixed))
+    static = GOOD + GOOD[GOOD.index("[[row]]"):].replace('"r0"', '"r1"')
+    with pytest.raises(description.DescriptionError, match="more than one driver"):
+        description.load(write(tmp_path, static))

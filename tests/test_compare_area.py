@@ -21,10 +21,12 @@ def test_kit_mux2_size_matches_hand_figure():
 
 
 # every built cell's figure, as signoff's report gives them
-FIGURES = {f"{name}.area_um2": 16.128 for name in BUILT if CELLS[name].kind != "tap"}
+FIGURES = {f"{name}.area_um2": 16.128 * CELLS[name].slices for name in BUILT
+           if CELLS[name].kind != "tap"}
 FIGURES["opal_tap.area_um2"] = 4.032
 KIT = {"sg13g2_mux2_1": (4.8, 3.78), "sg13g2_inv_1": (1.44, 3.78),
-       "sg13g2_einvn_2": (4.32, 3.78)}
+       "sg13g2_einvn_2": (4.32, 3.78), "sg13g2_ebufn_2": (4.8, 3.78),
+       "sg13g2_ebufn_4": (7.2, 3.78)}
 
 
 def test_render_ratio_against_hand_figure(tmp_path):

@@ -543,3 +543,16 @@ def test_chain_report_names_the_chain():
     assert "## opal_mux2i_1 beside sg13g2_mux2_1 then sg13g2_inv_1" in text
     assert "sg13g2_mux2_1's X drives sg13g2_inv_1's A, and our Y is sg13g2_inv_1's Y." in text
     assert "| A0 to Y | cell_rise | 0.1 | 10 | 250.0 | 365.0 | 0.685 |" in text
+
+
+def test_kit_point_below_its_first_load_is_none_and_beyond_its_end_fails():
+    path = timing.kit_lib("typ_1p20V_25C")
+    lib = timing._load(path, "sg13g2_ebufn_4", "kit")
+    names = {"A": "A", "TE_B": "TE_B", "Z": "Z"}
+    first = timing.Side(lib, lib.cell("sg13g2_ebufn_4"), timing.units(lib), names)
+    chain = timing.Chain(first, [])
+    # its cell_fall axis begins at 15.5 fF: 10 fF lies below it, 20 fF inside it
+    assert timing.kit_below(chain, first, "A", "Z", "cell_fall", 0.1, 0.010) is None
+    assert timing.kit_below(chain, first, "A", "Z", "cell_fall", 0.1, 0.020) > 0
+    with pytest.raises(timing.CompareError, match="outside the table"):
+        timing.kit_below(chain, first, "A", "Z", "cell_fall", 0.1, 2.0)

@@ -84,7 +84,10 @@ def test_garbled_lef_fails():
 
 
 def test_committed_lefs_have_pins_on_tracks():
+    # row cells only: an assembly is a block, its cells' pins sit behind the taps' two sites
+    from opal_slice.views.lef import ASSEMBLIES
     paths = [p for p in glob.glob(os.path.join(REPO, "lef", "opal_*.lef"))
-             if not p.endswith("opal_site.lef")]
+             if not p.endswith("opal_site.lef")
+             and os.path.basename(p)[:-4] not in ASSEMBLIES]
     assert paths
     assert lef_tracks.main(paths) == 0

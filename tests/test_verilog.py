@@ -152,7 +152,7 @@ def test_function_that_does_not_parse_fails():
 
 
 def test_cell_without_logic_or_not_built_fails(tmp_path):
-    for name, says in (("opal_tap", "has no logic"), ("opal_ebufn_4", "not built")):
+    for name, says in (("opal_tap", "has no logic"), ("opal_addsub_1", "not built")):
         result = run_writer(tmp_path, name)
         assert result.returncode != 0 and says in result.stderr, result.stderr
 

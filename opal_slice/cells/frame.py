@@ -11,16 +11,20 @@ from opal_slice.pcells.draw import Canvas as _Canvas
 class CellFrame:
     """The frame of one cell. A generator draws its devices and wires into cv (a Canvas on the
     top cell), places PCell variants with place(), and calls finish(), which flattens the cell
-    and refuses it if any variant came out broken."""
+    and refuses it if any variant came out broken.
+
+    A double-height frame (slices = 2) has rails VSS, VDD and VSS, its top slice the bottom one
+    flipped; such a cell starts only on an unflipped row, a parity the placer keeps."""
 
     def __init__(self, name, bits=1, slices=1):
-        if slices != 1:
-            raise NotImplementedError("double-height frames come with the first 1 x 2 cell")
+        if slices not in (1, 2):
+            raise NotImplementedError(f"{name}: frames are one or two slices high, not {slices}")
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.width = T.width_of(bits)
+        self.slices = slices
         self.height = round(slices * T.SLICE_HEIGHT, 3)
         self.cv = _Canvas(self.layout, self.cell)
         self.variants = []
@@ -55,9 +59,10 @@ class CellFrame:
         half = tech.rule("Mn_a") / 2
         self.pin(name, "Metal2", x - half, y1, x + half, y2)
 
-    def control_pin(self, role, name=None):
-        """A Metal3 control line on its role's track, the full cell width."""
-        y = T.control_y(role)
+    def control_pin(self, role, name=None, slice=0):
+        """A Metal3 control line on its role's track, the full cell width; in a double-height
+        cell slice 1 is the flipped one, where the role's track is mirrored."""
+        y = round(slice * T.SLICE_HEIGHT + T.control_y(role, flipped=slice % 2 == 1), 3)
         half = tech.rule("Mn_a") / 2
         self.pin(name or role, "Metal3", 0, y - half, self.width, y + half)
 
@@ -65,16 +70,32 @@ class CellFrame:
     def _draw_frame(self):
         w, h, cv = self.width, self.height, self.cv
         cv.box("prBoundary.boundary", 0, 0, w, h)
+        # rails VSS, VDD (and VSS again on top of a double-height cell): slice 1 is slice 0
+        # flipped, so its PMOS half meets slice 0's across the shared VDD rail
         half = T.RAIL_WIDTH / 2
-        self.pin("VSS", "Metal1", 0, -half, w, half)
-        self.pin("VDD", "Metal1", 0, h - half, w, h + half)
-        # ties under both rails: the cell's wells are tied inside it (design review, finding 1)
+        rails = [("VSS" if k % 2 == 0 else "VDD", round(k * T.SLICE_HEIGHT, 3))
+                 for k in range(self.slices + 1)]
+        for net, y in rails:
+            self.pin(net, "Metal1", 0, y - half, w, y + half)
+        # ties under every rail: the cell's wells are tied inside it (design review, finding 1)
         pitch = T.M2_PITCH
-        self.place("tap_strip", 0, 0, kind="ptap1", length=w, pitch=pitch, offset=pitch / 2)
-        self.place("tap_strip", 0, h, kind="ntap1", length=w, pitch=pitch, offset=pitch / 2)
+        for net, y in rails:
+            kind = "ptap1" if net == "VSS" else "ntap1"
+            self.place("tap_strip", 0, y, kind=kind, length=w, pitch=pitch, offset=pitch / 2)
+        # one NWell around each VDD rail: beyond the cell's edge, or into the flipped slice
         e = tech.rule("NW_e")
-        cv.box("NWell", -e, T.NWELL_Y, w + e, h + T.tap_strip_height() / 2 + e)
-        cv.box("pSD", 0, T.PSD_Y, w, T.PSD_TOP)
+        reach = round(T.SLICE_HEIGHT - T.NWELL_Y, 3)
+        for net, y in rails:
+            if net == "VDD":
+                top = y + T.tap_strip_height() / 2 + e if y == h else y + reach
+                cv.box("NWell", -e, y - reach, w + e, top)
+        # pSD over each PMOS half
+        for s in range(self.slices):
+            y0 = s * T.SLICE_HEIGHT
+            if s % 2 == 0:
+                cv.box("pSD", 0, y0 + T.PSD_Y, w, y0 + T.PSD_TOP)
+            else:
+                cv.box("pSD", 0, y0 + T.SLICE_HEIGHT - T.PSD_TOP, w, y0 + T.SLICE_HEIGHT - T.PSD_Y)
 
     def finish(self, out_dir):
         for name, variant in self.variants:

@@ -57,7 +57,7 @@ CELLS = {
         "opal_ebufn_4", "Z = TE_B ? 1'bz : A",
         (Pin("A", "input", "Metal2"), Pin("TE_B", "input", "Metal3"), Pin("Z", "output", "Metal2"),
          VDD, VSS),
-        slices=2, kind="tristate", compared_with=("sg13g2_ebufn_2", "sg13g2_ebufn_4")),
+        slices=2, kind="tristate", compared_with=("sg13g2_ebufn_2", "sg13g2_ebufn_4"), built=True),
     "opal_dmuxn2_1": Cell(
         "opal_dmuxn2_1", "Y = !(CK & ((S0 & D0) | (S1 & D1)))",
         (Pin("D0", "input", "Metal2"), Pin("D1", "input", "Metal2"), Pin("S0", "input", "Metal3"),

@@ -432,11 +432,32 @@ def three_state_figures(pairing, ours, kit, pin, out, gaps):
                 if kit_found is None:
                     figures.append(Figure("three_state", label, value, None))
                     continue
-                kit_value = kit.time(kit.point(kit_found[1], f"{kit.where(pin, out)} "
+                table = kit_found[1]
+                if load * 1e-12 < table.loads[0] * kit.units["cap"] - 1e-18:
+                    # below the kit's first load point (see kit_below)
+                    figures.append(Figure("three_state", label, value, None,
+                                          f"{kit_found[0]} {key}"))
+                    continue
+                kit_value = kit.time(kit.point(table, f"{kit.where(pin, out)} "
                                                f"{kit_found[0]} {key}", slew, load))
                 figures.append(Figure("three_state", label, value, kit_value,
                                       f"{kit_found[0]} {key}"))
     return figures
+
+
+def kit_below(chain, first, pin, out, key, slew, load):
+    """The kit's delay, or None where the load lies below its table's first load point.
+
+    The kit's three-state cells count their own output capacitance in the load axis, so the
+    tables of sg13g2_ebufn_4 begin at 15.5 fF; nothing is read below a table's first point.
+    """
+    try:
+        return chain.delay(pin, out, key, slew, load)
+    except CompareError as exc:
+        if "outside the table" in str(exc) and \
+                load * 1e-12 < first.first_load(pin, out, key) * SHOW["cap"] - 1e-18:
+            return None
+        raise
 
 
 def kit_energy(kit, chain, pin, out, key, slew, load, gaps):
@@ -445,6 +466,10 @@ def kit_energy(kit, chain, pin, out, key, slew, load, gaps):
         table = kit.energy(pin, out).tables.get(key)
         if table is None or (table.values.size == 1 and float(table.values.flat[0]) == 0.0):
             return None
+    table = kit.energy(pin, out).tables.get(key)
+    if table is not None and len(table.loads) > 1 and \
+            load * 1e-12 < table.loads[0] * kit.units["cap"] - 1e-18:
+        return None     # below the kit's first load point (see kit_below)
     return chain.internal_energy(pin, out, key, slew, load)
 
 
@@ -473,7 +498,7 @@ def corner_figures(pairing, our_path, kit_path):
                     label = (f"{pin} to {out}", key, f"{slew:g}", f"{load * 1e3:g}")
                     figures.append(Figure("delay", label,
                                           ours.delay(pin, out, key, slew, load),
-                                          kit.delay(pin, out, key, slew, load)))
+                                          kit_below(kit, first, pin, out, key, slew, load)))
 
     # enable and disable
     for out, (_, enables) in by_output.items():
@@ -608,7 +633,9 @@ def notes(section, pairing, figures):
                 "Loads are each table's own axis, total_output_net_capacitance. The kit's axis "
                 "for a three-state output begins at 1 fF plus the output's own capacitance, "
                 "ours at 1 fF (the last rows of the capacitance table), so at one table load "
-                "the kit's cell drives less outside load than ours.")
+                "the kit's cell drives less outside load than ours. Where a point lies below "
+                "the kit's first load point its figure shows none: nothing is read off the "
+                "table's end.")
     elif section == "three_state":
         paragraphs.append(
             "Our three_state_enable and three_state_disable groups hold both output edges each. "

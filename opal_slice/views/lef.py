@@ -1,5 +1,6 @@
 """LEF abstracts of the slice cells, read from their GDS."""
 import argparse
+import importlib
 import os
 import sys
 from dataclasses import dataclass, field
@@ -18,6 +19,9 @@ UPPER_LAYERS = ("Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "Top
                 "Metal4.text", "Metal5.text", "TopMetal1.text", "TopMetal2.text")
 DBU_UM = 0.001  # our generators draw in 1 nm database units; LEF coordinates are written in um
 REPO_ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+# Assemblies are blocks (architecture section 5): CLASS BLOCK, no SITE. Their pins follow from
+# their rows, so their generators give their table entries.
+ASSEMBLIES = {"opal_tile4x4": "opal_slice.cells.opal_tile4x4"}
 
 
 class LefError(RuntimeError):
@@ -32,6 +36,19 @@ class Abstract:
     height: int
     pins: dict = field(default_factory=dict)   # pin name -> {metal: [Box]}
     obs: dict = field(default_factory=dict)    # metal -> [Box]
+
+
+def table_entry(name):
+    """The cell table's entry of a cell, or an assembly's from its generator."""
+    if name in ASSEMBLIES:
+        return importlib.import_module(ASSEMBLIES[name]).table_entry()
+    if name in CELLS:
+        return CELLS[name]
+    raise LefError(f"{name}: not a cell of the cell table (opal_slice/cells/table.py)")
+
+
+def is_assembly(name):
+    return name in ASSEMBLIES
 
 
 # --- numbers -------------------------------------------------------------------------------
@@ -64,14 +81,18 @@ def _index(layout, name):
     return layout.find_layer(layer, datatype)
 
 
-def _region(layout, cell, name):
+def _region(layout, cell, name, top_only=False):
     index = _index(layout, name)
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.shapes(index) if top_only else cell.begin_shapes_rec(index))
 
 
-def _texts(layout, cell, name):
+def _texts(layout, cell, name, top_only=False):
     index = _index(layout, name)
-    return db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.shapes(index) if top_only else cell.begin_shapes_rec(index))
 
 
 def _rectangles(region, cell_name, layer_name):
@@ -101,7 +122,7 @@ def _check_grid(abstract):
 
 
 def _boundary(layout, cell, name):
-    region = _region(layout, cell, "prBoundary.boundary")
+    region = _region(layout, cell, "prBoundary.boundary", top_only=True)
     if region.is_empty():
         raise LefError(f"{name}: no rectangle on prBoundary.boundary; "
                        "the cell size is read from it")
@@ -115,7 +136,7 @@ def _boundary(layout, cell, name):
 
 
 def _check_size(name, box):
-    cell = CELLS[name]
+    cell = table_entry(name)
     slice_height = tech.to_dbu(template.SLICE_HEIGHT)
     site_width = tech.to_dbu(template.SITE_WIDTH)
     if box.height() % slice_height:
@@ -131,14 +152,15 @@ def _check_size(name, box):
 
 
 def _pins(layout, cell, name):
-    """pin name -> {metal: [Box]} from the .pin shapes and the labels inside them."""
-    table = CELLS[name]
+    """pin name -> {metal: [Box]} from the .pin shapes and the labels inside them, of the top
+    cell only: the cells inside an assembly keep their own."""
+    table = table_entry(name)
     known = {p.name: p for p in table.pins}
     shapes, names_of = {}, {}
     for metal in METALS:  # every label first: a stray label says more than the shape it missed
-        shapes[metal] = list(_region(layout, cell, f"{metal}.pin").each())
+        shapes[metal] = list(_region(layout, cell, f"{metal}.pin", top_only=True).each())
         names_of[metal] = [set() for _ in shapes[metal]]
-        labels = sorted(_texts(layout, cell, f"{metal}.text").each(),
+        labels = sorted(_texts(layout, cell, f"{metal}.text", top_only=True).each(),
                         key=lambda t: (t.string, t.position().y, t.position().x))
         for label in labels:
             point = label.position()
@@ -187,15 +209,15 @@ def read_abstract(name, gds_path):
 
     The conventions of our generators that the GDS must keep:
 
-    - a cell named `name` whose size is the one rectangle on prBoundary.boundary, lower left
-      at 0,0; rails and wells may stick out of it, SIZE is the boundary's;
+    - a cell named `name` whose size is the one rectangle on prBoundary.boundary of its top
+      cell, lower left at 0,0; rails and wells may stick out of it, SIZE is the boundary's;
     - the height the cell table's number of slices, the width a whole number of sites;
-    - per pin, rectangles on Metal1.pin, Metal2.pin or Metal3.pin (the layer the cell table
-      gives), each with a label of the pin name on the same metal's .text layer inside it;
+    - per pin, rectangles on Metal1.pin, Metal2.pin or Metal3.pin of the top cell (the layer
+      the cell table gives), each with a label of the pin name on the same metal's .text layer
+      inside it;
     - nothing on the layers above Metal3, which this abstract does not carry.
     """
-    if name not in CELLS:
-        raise LefError(f"{name}: not a cell of the cell table (opal_slice/cells/table.py)")
+    table_entry(name)
     if not os.path.isfile(gds_path):
         raise LefError(f"{name}: GDS missing: {gds_path}")
     layout = db.Layout()
@@ -266,16 +288,18 @@ def source_name(gds_path):
 def macro_lef(abstract, source):
     """The macro's LEF text: pins as drawn, DIRECTION and USE from the cell table. Rectangles
     are sorted, so a rebuild is byte-equal."""
-    cell = CELLS[abstract.name]
+    cell = table_entry(abstract.name)
+    block = is_assembly(abstract.name)
     lines = _header(source) + [
         f"MACRO {abstract.name}",
-        "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {abstract.name} 0 0 ;",
         f"  SIZE {um(abstract.width)} BY {um(abstract.height)} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {template.SITE_NAME} ;",
     ]
+    if not block:
+        lines.append(f"  SITE {template.SITE_NAME} ;")
     for pin in cell.pins:  # the table's order, which is the symbol's and the netlist's
         lines += [f"  PIN {pin.name}",
                   f"    DIRECTION {pin.direction.upper()} ;",
@@ -342,15 +366,19 @@ def main(argv=None):
         prog="python3 -m opal_slice.views.lef",
         description="Write LEF abstracts of slice cells from their GDS.",
         epilog="Reads GDS_DIR/CELL.gds and writes OUT/CELL.lef for each CELL, and "
-               "OUT/opal_site.lef with the SITE of the slice template. A cell that breaks a "
-               "layout convention gets no LEF, and the run exits non-zero naming it.")
+               "OUT/opal_site.lef with the SITE of the slice template unless every CELL is an "
+               "assembly (CLASS BLOCK, no SITE). A cell that breaks a layout convention gets "
+               "no LEF, and the run exits non-zero naming it.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--gds-dir", default=os.path.join("build", "gds"))
     parser.add_argument("--out", default=os.path.join("build", "lef"))
     args = parser.parse_args(argv)
 
     os.makedirs(args.out, exist_ok=True)
-    _write(os.path.join(args.out, SITE_FILE), site_lef())
+    # assemblies have no SITE: a run of assemblies alone leaves the site file, and what make
+    # builds from it, as they are
+    if not all(is_assembly(name) for name in args.cells):
+        _write(os.path.join(args.out, SITE_FILE), site_lef())
     failed = 0
     for name in args.cells:
         try:

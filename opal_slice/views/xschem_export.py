@@ -192,8 +192,10 @@ def xschem_command(cell, out_dir, kit=tech.KIT):
     rcfile = os.path.join(tech.kit_dir(kit), "libs.tech", "xschem", "xschemrc")
     if not os.path.isfile(rcfile):
         raise ExportError(f"kit xschemrc missing: {rcfile}")
+    # the schematics' folder on the symbol path: an assembly places the cells' own symbols
+    tcl = f"{XSCHEM_TCL}; append XSCHEM_LIBRARY_PATH : {{{SCHEMATIC_DIR}}}"
     return ["xschem", "-r", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
-            "--tcl", XSCHEM_TCL, "-o", out_dir, "-N", f"{cell}.spice",
+            "--tcl", tcl, "-o", out_dir, "-N", f"{cell}.spice",
             os.path.join(SCHEMATIC_DIR, f"{cell}.sch")]
 
 

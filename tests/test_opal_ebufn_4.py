@@ -1,0 +1,250 @@
+"""opal_ebufn_4: its schematic, every input state in ngspice, and the output stage's drive."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))  # so `pytest tests/` imports the package as `python3 -m pytest` does
+
+from opal_slice import logic, tech  # noqa: E402
+from opal_slice.cells.table import CELLS  # noqa: E402
+from opal_slice.char import setup  # noqa: E402
+from opal_slice.views import xschem_export  # noqa: E402
+
+import secondsim  # noqa: E402
+
+CELL = "opal_ebufn_4"
+STATES = REPO / "tests" / "cases" / f"{CELL}_states.cir"
+DRIVE = REPO / "tests" / "cases" / f"{CELL}_drive.cir"
+NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
+TOLERANCE = 0.1          # of VDD, for driven and for floating levels
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+STACKS = 5               # output stacks in parallel on Z
+# (model, drain, gate, source, bulk): the enable inverter, the input inverter, then each output
+# stack with its enable device next to Z and its own inner node
+DEVICES = Counter([
+    (PMOS, "te", "TE_B", "VDD", "VDD"), (NMOS, "te", "TE_B", "VSS", "VSS"),
+    (PMOS, "a_b", "A", "VDD", "VDD"), (NMOS, "a_b", "A", "VSS", "VSS"),
+] + [device for k in range(1, STACKS + 1) for device in (
+    (PMOS, f"p{k}", "a_b", "VDD", "VDD"), (PMOS, "Z", "TE_B", f"p{k}", "VDD"),
+    (NMOS, "Z", "te", f"n{k}", "VSS"), (NMOS, f"n{k}", "a_b", "VSS", "VSS"))])
+FINGER = {NMOS: {"w": "0.74u", "l": "0.13u", "ng": "1", "m": "1"},
+          PMOS: {"w": "1.0u", "l": "0.13u", "ng": "1", "m": "1"}}
+INPUT_STAGE = {NMOS: {"w": "2.22u", "l": "0.13u", "ng": "3", "m": "1"},
+               PMOS: {"w": "3.0u", "l": "0.13u", "ng": "3", "m": "1"}}
+MEAS = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+# Hand figure of the output stage (test_on_current_against_hand_figure). Assumed, not read
+# from the kit: the threshold of both devices (a round figure for the thin-oxide devices at
+# 1.2 V; the kit states none outside its PSP cards), and the carriers' saturation velocity in
+# silicon, a physical figure.
+THRESHOLD = 0.35         # V, both polarities
+SATURATION_VELOCITY = 1.0e5   # m/s, electrons and holes
+# Simulated over hand current, measured on the drawn cell: 0.32 pulling Z low, 0.27 pulling
+# it high. The estimate leaves out the vertical field's mobility reduction and the source and
+# drain resistance, which take about two thirds of the current. Each band spans 1.4 times its
+# ratio either way: the simulation is deterministic, so it needs room only for a redrawn finger
+# or a kit model update, and a factor of 2 (half the stacks, or a stack through one device
+# length too many) falls outside it.
+RATIO_BAND = {NMOS: (0.23, 0.45), PMOS: (0.19, 0.38)}
+MODELS = ("libs.tech", "ngspice", "models")
+
+
+# --- the schematic -----------------------------------------------------------------------------
+
+def test_symbol_pin_order():
+    pins = xschem_export.symbol_pins(REPO / "xschem" / f"{CELL}.sym")
+    assert pins == CELLS[CELL].port_order == ["A", "TE_B", "Z", "VDD", "VSS"]
+
+
+def test_schematic_devices(tmp_path):
+    """The exported schematic: first card in the symbol's pin order, the devices as specified."""
+    assert shutil.which("xschem"), "xschem not found on PATH"
+    home = tmp_path / "home"
+    home.mkdir()
+    run = subprocess.run([sys.executable, "-m", "opal_slice.views.xschem_export", "-o",
+                          str(tmp_path), CELL], cwd=REPO, env=dict(os.environ, HOME=str(home)),
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, f"export failed ({run.returncode}):\n{run.stdout}\n{run.stderr}"
+    netlist = tmp_path / f"{CELL}.spice"
+    xschem_export.check_first_card(netlist, CELL, CELLS[CELL].port_order)
+    cards = [l.strip() for l in open(netlist) if l.strip() and not l.strip().startswith("*")]
+    assert cards[-1].lower() == ".ends", f"{netlist} does not end with .ends"
+    devices = Counter()
+    for card in cards[1:-1]:
+        words = card.split()
+        assert words[0].startswith("X") and len(words) >= 6, f"unexpected card: {card}"
+        model = words[5]
+        params = dict(w.split("=", 1) for w in words[6:])
+        want = INPUT_STAGE if words[2] == "A" else FINGER
+        assert params == want[model], card
+        devices[(model, *words[1:5])] += 1
+    assert devices == DEVICES
+
+
+# --- ngspice on the extracted netlist ---------------------------------------------------------------
+
+def run_deck(deck, folder):
+    """The deck beside the extracted netlist, with the kit's models by absolute path and a
+    .spiceinit that loads the kit's OSDI files; its .meas values by name."""
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert NETLIST.is_file(), \
+        f"{NETLIST} missing: `make extracted` writes it (signoff extract)"
+    xschem_export.check_first_card(NETLIST, CELL, CELLS[CELL].port_order)
+    text = deck.read_text()
+    assert "$PDK_ROOT/" in text, f"{deck} does not read the kit's models from $PDK_ROOT"
+    (folder / deck.name).write_text(text.replace("$PDK_ROOT", tech.pdk_root()))
+    shutil.copy(NETLIST, folder)
+    (folder / ".spiceinit").write_text("".join(f"osdi {p}\n" for p in setup.osdi_files()))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"),
+                         capture_output=True, text=True, timeout=120)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, f"ngspice exited {run.returncode}:\n{log}"
+    values = {}
+    for line in log.splitlines():
+        m = MEAS.match(line.strip())
+        if m:
+            assert m.group(1) not in values, f"{m.group(1)} printed twice:\n{log}"
+            values[m.group(1)] = float(m.group(2))
+    return values, log
+
+
+def test_every_state_against_the_cell_table(tmp_path):
+    """Driven states within 10% of VDD of their rail against the 100 kohm pull; with TE_B = 1
+    Z floats and follows the pull source within 10% of VDD, whatever A is."""
+    outputs = logic.outputs(CELLS[CELL].function)
+    assert list(outputs) == ["Z"], f"{CELL}: outputs {list(outputs)}"
+    node = outputs["Z"][1]
+    names = ["TE_B", "A"]          # the deck's counting order, TE_B slowest
+    assert logic.variables(node) == set(names)
+
+    values, log = run_deck(STATES, tmp_path)
+    for key in ("vdd_level", "pull_level"):
+        assert key in values, f"no {key} in the ngspice output:\n{log}"
+    vdd, pull = values["vdd_level"], values["pull_level"]
+    assert vdd > 1.0, f"supply {vdd} V"
+    assert abs(pull - vdd / 2) < 0.01, f"pull source at {pull} V, not VDD/2"
+
+    states = list(logic.vectors(names))
+    assert len(states) == 4
+    floating = 0
+    for env in states:
+        name = f"z_teb{env['TE_B']}_a{env['A']}"
+        assert name in values, f"{name} not measured:\n{log}"
+        want = logic.evaluate(node, env)
+        if want == logic.Z:
+            target = pull
+            floating += 1
+        else:
+            target = vdd * want
+        assert abs(values[name] - target) <= TOLERANCE * vdd, \
+            f"{name} = {values[name]:.4f} V, expected {want} ({target:.3f} V)"
+    assert floating == 2, "the cell table's function floats Z in other than the two TE_B = 1 states"
+
+
+# --- the output stage's drive ---------------------------------------------------------------------
+
+def card_values(device, keys, section="mos_tt"):
+    """Parameters of the PSP card that the kit's subcircuit device uses, evaluated at a corner."""
+    mod = open(secondsim.kit_file(*MODELS, "sg13g2_moslv_mod.lib")).read()
+    parm = open(secondsim.kit_file(*MODELS, "sg13g2_moslv_parm.lib")).read()
+    corner = secondsim.corner_params(open(secondsim.models_lib()).read(), section)
+    card_name, defaults = secondsim.subckt_model(mod, device)
+    card = secondsim.model_card(parm, card_name)
+    missing = [k for k in keys if k not in card]
+    assert not missing, f"model card {card_name} has no {', '.join(missing)}"
+    names = {**corner, **defaults}
+    return {k: secondsim.evaluate(card[k], names) for k in keys}
+
+
+def output_stacks(text, device, enable):
+    """(total W, L) of the output stacks of one polarity in a flat netlist: each enable device
+    on Z in series with a data device on a_b of the same W and L through their own inner node."""
+    cards = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nodes = [w for w in words[1:] if "=" not in w]
+            assert len(nodes) == 5, f"device line not understood (want d g s b model): {line}"
+            params = {k.lower(): secondsim.spice_number(v)
+                      for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+            cards.append((nodes, params))
+    width, lengths = 0.0, set()
+    for (d, g, s, b, model), params in cards:
+        if model != device or g != enable or "Z" not in (d, s):
+            continue
+        inner = s if d == "Z" else d
+        partners = [p for (d2, g2, s2, _, m2), p in cards
+                    if m2 == device and g2 == "a_b" and inner in (d2, s2)]
+        assert len(partners) == 1, f"{enable} device on node {inner}: {len(partners)} data devices"
+        assert partners[0]["w"] == pytest.approx(params["w"]) and \
+            partners[0]["l"] == pytest.approx(params["l"]), f"stack on {inner} is not of one size"
+        width += params["w"] * params.get("m", 1.0)
+        lengths.add(round(params["l"], 12))
+    assert len(lengths) == 1, f"{device} stacks of several lengths: {lengths}"
+    return width, lengths.pop()
+
+
+def hand_current(device, width, length, vdd):
+    """Current of a polarity's output stacks with Z at VDD/2, in A.
+
+    Velocity-saturated estimate: the two devices of a stack, of one W and L with their gates on,
+    carry in the gradual-channel picture the current of one device of length 2 L (the enable
+    device's body effect left out). Critical-field model with E_c = 2 v_sat / mu, at V_DS = VDD/2:
+        I = mu Cox (W / 2L) (V_GT V_DS - V_DS^2 / 2) / (1 + V_DS / (E_c 2L)),
+    Cox = eps0 epsroxo / toxo and mu = uo (zero-field) from the kit's PSP card, V_GT = VDD - V_T.
+    """
+    card = card_values(device, ("uo", "toxo", "epsroxo"))
+    cox = secondsim.EPS0 * card["epsroxo"] / card["toxo"]
+    mu = card["uo"]
+    channel = 2 * length
+    field_length = 2 * SATURATION_VELOCITY / mu * channel
+    vgt, vds = vdd - THRESHOLD, vdd / 2
+    saturation = field_length * ((1 + 2 * vgt / field_length) ** 0.5 - 1)
+    assert vds < saturation, f"{device}: V_DS {vds} V beyond saturation ({saturation:.3f} V)"
+    return mu * cox * width / channel * (vgt * vds - vds * vds / 2) / (1 + vds / field_length)
+
+
+def test_hand_figure_of_the_stacks():
+    # nmos: Cox = eps0 3.9 / 2.2404 nm = 15.41 mF/m2, uo 0.045582 m2/Vs, E_c 2L = 1.141 V;
+    # 7.026e-4 A/V2 x 3.70 / 0.26 x (0.85 x 0.6 - 0.18) / (1 + 0.6 / 1.141) = 2.162 mA
+    assert hand_current(NMOS, 3.70e-6, 0.13e-6, 1.2) == pytest.approx(2.162e-3, rel=1e-3)
+    # pmos: Cox = eps0 3.9 / 1.9704 nm = 17.53 mF/m2, uo 0.017232 m2/Vs, E_c 2L = 3.018 V;
+    # 3.020e-4 A/V2 x 5.0 / 0.26 x 0.33 / (1 + 0.6 / 3.018) = 1.599 mA
+    assert hand_current(PMOS, 5.0e-6, 0.13e-6, 1.2) == pytest.approx(1.599e-3, rel=1e-3)
+
+
+def test_on_current_against_hand_figure(tmp_path):
+    """With Z held at VDD/2: A = 0 pulls Z low through the NMOS stacks, A = 1 drives it high
+    through the PMOS stacks, each against its hand figure; TE_B = 1 leaves Z to its source."""
+    values, log = run_deck(DRIVE, tmp_path)
+    text = NETLIST.read_text()
+    for key in ("vdd_level", "z_level", "iz_on_a0", "iz_on_a1", "iz_off_a0", "iz_off_a1"):
+        assert key in values, f"no {key} in the ngspice output:\n{log}"
+    vdd = values["vdd_level"]
+    assert abs(values["z_level"] - vdd / 2) < 1e-3, "Z is not held at VDD/2"
+    # current into the Z source: negative while the NMOS stacks pull Z low
+    simulated = {NMOS: -values["iz_on_a0"], PMOS: values["iz_on_a1"]}
+    found = []
+    for device, enable in ((NMOS, "te"), (PMOS, "TE_B")):
+        width, length = output_stacks(text, device, enable)
+        hand = hand_current(device, width, length, vdd)
+        ratio = simulated[device] / hand
+        found.append(f"{device}: W {width * 1e6:.2f} um, simulated "
+                     f"{simulated[device] * 1e3:.3f} mA, hand {hand * 1e3:.3f} mA, "
+                     f"ratio {ratio:.3f}")
+        low, high = RATIO_BAND[device]
+        assert low <= ratio <= high, f"{found[-1]} outside [{low}, {high}]"
+    print("\n".join(found))
+    # disabled: the off stacks leak nA at most, against an on-current near a mA
+    for key in ("iz_off_a0", "iz_off_a1"):
+        assert abs(values[key]) < 1e-4 * min(simulated.values()), \
+            f"{key} = {values[key]:.3e} A with TE_B = 1"

@@ -10,11 +10,13 @@ architecture document.
 
 Built so far: the slice template, the PCell library OpalSlice (mos_stack, tgate, strap,
 tap_strip), and the cells opal_mux2_1 (Y = S ? A1 : A0), opal_mux2i_1 (its inverse),
-opal_einvn_1 (a three-state inverter) and opal_tap (the slice end), with their xschem
-schematics, LEF views, Liberty at the typical and slow corners from the project's own
-characteriser (doc/characterisation.md), Verilog models and datasheets; and the routed block
-opal_dp4, a row of four of each logic cell placed by the project's datapath placer and routed
-by OpenROAD, which signoff's routed check judges in its DRC and LVS. What is not met yet is
+opal_einvn_1 (a three-state inverter), opal_ebufn_4 (a three-state bus driver two slices high)
+and opal_tap (the slice end), with their xschem schematics, LEF views, Liberty at the typical
+and slow corners from the project's own characteriser (doc/characterisation.md), Verilog models
+and datasheets; the assembly opal_tile4x4, judged in its own configuration
+signoff/opal_assemblies.toml; and the routed block opal_dp4, a row of four of each logic cell
+placed by the project's datapath placer and routed by OpenROAD, which signoff's routed check
+judges in its DRC and LVS. What is not met yet is
 listed, row by row with its reason, in [signoff/pending](signoff/pending).
 
 ## Set-up and use
@@ -22,7 +24,8 @@ listed, row by row with its reason, in [signoff/pending](signoff/pending).
 Two commands do all the set-up a fresh machine needs:
 
     make         # the main job: builds every cell and view into build/, runs signoff, writes reports
-    make test    # the same up to signoff, with pytest before it and the report checks after it
+    make test    # the same up to signoff, with pytest before it and the report checks after it,
+                 # and signoff's run of the assemblies (signoff/opal_assemblies.toml)
 
 `make` installs the Python packages it imports (klayout, pytest, liberty-parser) when they are
 missing. It needs these tools on PATH, as the project's machines have them: KLayout, xschem,

@@ -55,6 +55,7 @@ muxes S0 and S1; the static 2:1 cells decode S themselves.
 | opal_tap | 0.25 x 1 (2 sites, 0.96 um) | 4.032 | none: track 1 (x = 0.48) is left for the block's Metal1-to-Metal4 via stack on each rail | run 1 |
 | opal_mux2i_1 | 1 x 1 | 16.128 | 3 (A0 y 0.24 to 1.295, S drop y 1.535 to 2.595), 4 (Y), 6 (A1); tracks 1, 2, 5 and 7 free | run 2 |
 | opal_einvn_1 | 1 x 1 | 16.128 | 1 (Z), 2 (A below y 1.605, TE_B drop y 1.875 to 2.595); tracks 3 to 7 free | run 2 |
+| opal_ebufn_4 | 1 x 2 | 32.256 | 2 (te), 3 (Z), 4 (TE_B drop and riser), 5 (a_b), 6 (A, bottom slice), 7 (Z, top slice); track 1 free | run 3 |
 
 opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of its area
 (doc/comparison.md). Its delay, energy and leakage come with the characteriser.
@@ -62,6 +63,9 @@ opal_mux2_1 beside the kit's sg13g2_mux2_1 (4.80 x 3.78 = 18.144 um2): 0.889 of 
 Run 1: `signoff run signoff/opal.toml` inside `bash .ci/run` (drc, lvs, pex, lef, original and
 abutment pass for both cells; areas are its figures CELL.area_um2), at commit 6963035, pinned to
 2 cores of an 8-core machine (doc/budget.md).
+
+Run 3: `signoff run signoff/opal.toml` with opal_ebufn_4 added (all checks pass for it, routed
+with its row in opal_dp4), 8 cores.
 
 Run 2: `signoff run signoff/opal.toml` with the four cells, all checks, on the sources that add
 opal_mux2i_1 and opal_einvn_1 (drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and
@@ -114,3 +118,37 @@ c0 Z | g1 N:te P:TE_B | g2 A | c1 rail | g3 TE_B | c2 te
 g1's poly is split: the NMOS piece takes te from the c2 column on a Metal1 row at y 1.90, the
 PMOS piece TE_B on the row at y 2.45 that also reaches g3. TE_B comes down from its Metal3 track
 on Metal2 track 2, above the A pin; both Z drains meet on Metal2 track 1.
+
+### opal_ebufn_4
+
+Z = A while TE_B = 0, drive 4, one bit pitch by two slices: rails VSS, VDD, VSS, the top slice
+the flipped copy of the bottom one's frame, one NWell from y 2.10 to 6.30 over both PMOS bands.
+It takes TE_B on Metal3 track 5 of its bottom slice (y = 2.10) and draws no Metal3 in its
+flipped top slice, so all nine Metal3 tracks there stay free; it starts only on an unflipped
+row.
+
+| stage | devices | NMOS W (um) | PMOS W (um) |
+|---|---|---|---|
+| enable inverter, te = !TE_B | 1 finger | 0.74 | 1.00 |
+| input inverter, a_b = !A | 3 fingers | 2.22 | 3.00 |
+| output, 5 stacks in parallel on Z | VDD, P(a_b), P(TE_B), Z and Z, N(te), N(a_b), VSS | 5 x 0.74 | 5 x 1.00 |
+
+```text
+bottom: c0 rail | g1 a_b | g2 N:te P:TE_B | c1 Z | g3 N:te P:TE_B | g4 a_b | c2 rail | g5 A | c3 a_b | g6 A | c4 rail | g7 A | c5 a_b
+top:    c0 te | g1 TE_B | c1 rail | g2 a_b | g3 N:te P:TE_B | c2 Z | g4 N:te P:TE_B | g5 a_b | c3 rail | g6 a_b | g7 N:te P:TE_B | c4 Z
+```
+
+The target of an A to Z delay at 50 fF of at most 0.6 of sg13g2_ebufn_2's is not met: the cell
+gives 0.687 (rise) and 0.741 (fall) at the typical corner (doc/comparison.md). Five stacks and
+three input fingers are all the two slices' bands hold; scaling every device of the extracted
+netlist showed the fall edge reaching 0.6 only at about four times the devices, a cell about
+four slices high. It stays a pending row.
+
+## The assembly opal_tile4x4
+
+Four bit pitches by four slices, drawn from the cells' own GDS by opal_slice/cells/opal_tile4x4.py:
+slice 0 opal_mux2_1 x 4, slice 1 opal_mux2i_1 x 4 (flipped), slices 2 and 3 opal_ebufn_4 x 4 (one
+double-height row on unflipped slice 2), opal_tap at both ends of every slice, 17.28 x 16.80 um.
+Its ports are PIN_rR_bB (row R by the slice it starts in, bit B) and PIN_rR for a row's control
+line, with VDD and VSS. signoff/opal_assemblies.toml judges it as a block (LEF CLASS BLOCK):
+drc, lvs, pex and lef, and a bench that drives one vector through every row in place of logic.
