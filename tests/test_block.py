@@ -207,3 +207,27 @@ control = { S = "s" }
     static = GOOD + GOOD[GOOD.index("[[row]]"):].replace('"r0"', '"r1"')
     with pytest.raises(description.DescriptionError, match="more than one driver"):
         description.load(write(tmp_path, static))
+
+
+@pytest.mark.parametrize("rows_before,refused", [(1, True), (2, False)])
+def test_placer_refuses_opal_ebufn_4_starting_on_a_flipped_row(tmp_path, rows_before, refused):
+    text = GOOD.replace('inputs = ["a", "b", "s"]', 'inputs = ["a", "b", "s", "e"]').replace(
+        'outputs = ["y"]', 'outputs = ["y", "z"]')
+    for k in range(1, rows_before):
+        text += GOOD[GOOD.index("[[row]]"):].replace('"r0"', f'"r{k}"').replace(
+            'Y = "y[{b}]"', f'Y = "x{k}[{{b}}]"')
+        text = text.replace('outputs = ["y", "z"', f'outputs = ["y", "z", "x{k}"')
+    text += """
+[[row]]
+name = "bus"
+cell = "opal_ebufn_4"
+data = { A = "y[{b}]", Z = "z[{b}]" }
+control = { TE_B = "e" }
+"""
+    design = description.load(write(tmp_path, text))
+    if refused:
+        with pytest.raises(place.PlacementError, match="would start on flipped slice 1"):
+            place.place(design, LEF)
+    else:
+        placement = place.place(design, LEF)
+        assert {p.orient for p in placement.components if p.cell == "opal_ebufn_4"} == {"N"}

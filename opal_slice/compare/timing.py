@@ -11,6 +11,8 @@ from opal_slice.compare.area import CompareError
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 # Delay and transition points: input slew (ns), output load (pF)
 DELAY_POINTS = ((0.1, 0.010), (0.1, 0.050), (0.5, 0.050))
+# a bus driver two slices high also drives 100 fF
+BUS_POINT = (0.1, 0.100)
 ENERGY_POINT = (0.1, 0.010)
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
@@ -491,10 +493,13 @@ def corner_figures(pairing, our_path, kit_path):
     figures = []
 
     # delay and transition
+    points = DELAY_POINTS
+    if CELLS[pairing.ours].kind == "tristate" and CELLS[pairing.ours].slices > 1:
+        points = DELAY_POINTS + (BUS_POINT,)
     for out, (data, _) in by_output.items():
         for pin in data:
             for key in DELAY_TABLES:
-                for slew, load in DELAY_POINTS:
+                for slew, load in points:
                     label = (f"{pin} to {out}", key, f"{slew:g}", f"{load * 1e3:g}")
                     figures.append(Figure("delay", label,
                                           ours.delay(pin, out, key, slew, load),
