@@ -1,6 +1,7 @@
 """Tests of the kit comparison's Liberty figures (opal_slice/compare/timing.py and report.py)."""
 import dataclasses
 import os
+import re
 
 import pytest
 
@@ -556,3 +557,20 @@ def test_kit_point_below_its_first_load_is_none_and_beyond_its_end_fails():
     assert timing.kit_below(chain, first, "A", "Z", "cell_fall", 0.1, 0.020) > 0
     with pytest.raises(timing.CompareError, match="outside the table"):
         timing.kit_below(chain, first, "A", "Z", "cell_fall", 0.1, 2.0)
+
+
+@pytest.mark.parametrize("rise,fall,says", [(59.9, 60.0, "met"), (60.1, 50.0, "not met"),
+                                           (50.0, 60.1, "not met")])
+def test_delay_target_just_past_its_bound_in_either_edge(rise, fall, says):
+    pairing = timing.Pairing("opal_ebufn_4", "sg13g2_ebufn_2", (("A", "A"), ("TE_B", "TE_B"), ("Z", "Z")))
+    figures = [timing.Figure("delay", ("A to Z", "cell_rise", "0.1", "50"), rise, 100.0),
+               timing.Figure("delay", ("A to Z", "cell_fall", "0.1", "50"), fall, 100.0)]
+    text = " ".join(timing.notes("delay", pairing, figures))
+    assert re.search(r"falling: (met|not met)\.", text).group(1) == says
+
+
+def test_delay_target_without_its_figure_fails():
+    pairing = timing.Pairing("opal_ebufn_4", "sg13g2_ebufn_2", (("A", "A"), ("TE_B", "TE_B"), ("Z", "Z")))
+    figures = [timing.Figure("delay", ("A to Z", "cell_rise", "0.1", "50"), 59.0, 100.0)]
+    with pytest.raises(timing.CompareError, match="no A to Z delay"):
+        timing.notes("delay", pairing, figures)

@@ -13,6 +13,8 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 DELAY_POINTS = ((0.1, 0.010), (0.1, 0.050), (0.5, 0.050))
 # a bus driver two slices high also drives 100 fF
 BUS_POINT = (0.1, 0.100)
+# the specification's delay targets: (input, output, largest share of the kit cell's delay)
+TARGETS = {("opal_ebufn_4", "sg13g2_ebufn_2"): ("A", "Z", 0.6)}
 ENERGY_POINT = (0.1, 0.010)
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
@@ -625,6 +627,21 @@ def notes(section, pairing, figures):
     if section == "delay":
         paragraphs.append("Each arc without a `when` (ours: the slowest side state), at input "
                           "slew and output load.")
+        if (pairing.ours, pairing.kit) in TARGETS:
+            pin, out, bound = TARGETS[(pairing.ours, pairing.kit)]
+            near = {}
+            for f in shown:
+                if f.label == (f"{pin} to {out}", f"cell_{f.label[1][5:]}", "0.1", "50") \
+                        and f.kit:
+                    near[f.label[1]] = f.ours / f.kit
+            if set(near) != {"cell_rise", "cell_fall"}:
+                raise CompareError(f"{pairing.ours}: no {pin} to {out} delay at 0.1 ns and 50 fF")
+            met = all(value <= bound for value in near.values())
+            paragraphs.append(
+                f"Target: the {pin} to {out} delay at 50 fF at most {bound:g} of "
+                f"{pairing.kit}'s at the typical corner. At 0.1 ns and 50 fF ours is "
+                f"{near['cell_rise']:.3f} of it rising and {near['cell_fall']:.3f} falling: "
+                f"{'met' if met else 'not met'}.")
         if chain:
             first, (name, pin, out) = pairing.kit, chain[-1]
             paragraphs.append(
