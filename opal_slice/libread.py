@@ -42,18 +42,18 @@ class Energy:
 @dataclass
 class Cell:
     name: str
-    area: float
-    leakage: float
+    area: float                   # None where the Liberty gives none
+    leakage: float                # cell_leakage_power, None where the Liberty gives none
     leakage_states: dict          # when -> value in the library's leakage unit
     pins: dict                    # name -> {direction, function, capacitance, ...}
     arcs: list
     energies: list
 
-    def arc(self, related, output, when=""):
+    def arc(self, related, output, when="", kind="combinational"):
         for arc in self.arcs:
-            if arc.related == related and arc.output == output and arc.when == when:
+            if (arc.related, arc.output, arc.when, arc.kind) == (related, output, when, kind):
                 return arc
-        raise LibertyError(f"{self.name}: no arc {related} -> {output}"
+        raise LibertyError(f"{self.name}: no {kind} arc {related} -> {output}"
                            + (f" when {when}" if when else ""))
 
     def energy(self, related, output, when=""):
@@ -205,5 +205,5 @@ def _cell(group, templates):
             energies.append(energy)
     area = group.get("area")
     leakage = group.get("cell_leakage_power")
-    return Cell(name, float(area) if area is not None else 0.0,
-                float(leakage) if leakage is not None else 0.0, states, pins, arcs, energies)
+    return Cell(name, float(area) if area is not None else None,
+                float(leakage) if leakage is not None else None, states, pins, arcs, energies)
