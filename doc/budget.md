@@ -10,28 +10,35 @@ cores.
 |---|---|---|---|---|
 | `taskset -c 0,1 bash .ci/run`, CI=true, OPAL_JOBS=2, empty HOME, fresh clone of commit 6963035 with a copy of shared/ beside it | 2 of an 8-core machine | 9 | 206 | 215 |
 | the same, commit dec4f05 (characteriser, Liberty, Verilog, datasheets, kit comparison) | 2 of an 8-core machine | 10 | 365 | 375 |
+| the same, commit 1882937 (the routed block opal_dp4, two rows of opal_mux2_1) | 2 of an 8-core machine | 7 | 434 | 441 |
+| the same, commit 58a81e6 (opal_mux2i_1 and opal_einvn_1, four rows in the block) | 2 of an 8-core machine | 9 | 663 | 672 |
+| the same, commit abedc85 (opal_ebufn_4, opal_tile4x4 and the assemblies' configuration) | 2 of an 8-core machine | 9 | 795 | 804 |
 
 ## Stages
 
-The clone of commit dec4f05, build/ removed first, each stage as `taskset -c 0,1 make STAGE`
-(CI=true, OPAL_JOBS=2, empty HOME) in the order `make test` runs them.
+A clone of commit abedc85, build/ removed first, each stage as `taskset -c 2,3 make STAGE`
+(CI=true, OPAL_JOBS=2, empty HOME) in the order `make test` runs them, while the whole run
+above used cores 0 and 1 of the same machine.
 
 | stage | what | time (s) |
 |---|---|---|
-| build | two cell layouts, xschem netlists, LEF (3 s); `signoff extract` of both cells (about 5 s); characterisation, 8 ngspice runs on 2 workers (101 s); Verilog (under 1 s) | 113 |
-| pytest | 235 tests; the PCell frame's kit DRC (about 42 s) and the second simulations run beside the other tests | 92 |
-| check-ties | the kit's DRC deck on each cell alone, latch-up rules judged | 57 |
-| signoff | `signoff run signoff/opal.toml`, all checks | 107 |
-| reports | kit comparison and datasheet from this run's report.json and build/lib, with the layout picture | 4 |
+| build | five cell layouts, xschem netlists, LEF (about 5 s); `signoff extract` of the five cells (about 10 s); characterisation, 36 ngspice runs on 2 workers (387 s); Verilog (1 s); the block opal_dp4: netlist, placement, OpenROAD routing, GDS (about 10 s); the tile's GDS, netlist and LEF (2 s) | 427 |
+| pytest | 373 tests; the PCell frame's kit DRC and the second simulations run beside the other tests | 131 |
+| check-ties | the kit's DRC deck on each cell alone, latch-up rules judged | 143 |
+| signoff | `signoff run signoff/opal.toml`, all checks | 129 |
+| signoff-assemblies | `signoff run signoff/opal_assemblies.toml` (the tile: drc, lvs, pex, lef, its row bench) | 24 |
+| reports | kit comparison and four datasheets from this run's report.json and build/lib | 4 |
 
-signoff by check, from the same run (its own timing, in s): faults 62 (three planted faults,
-each a copy with its build and its check), abutment 44, arcs 37, drc 35, logic 20, spec 16 (the
-tap's bench at both corners), lvs 2, pex 2, liberty 1; lock, original, lef, rebuilt under 1.
-routed does not run yet (signoff/pending).
+signoff by check, from the same run (its own timing, in s): arcs 69, logic 61, faults 58 (three
+planted faults, each a copy with its build and its check), routed 57 (DRC and LVS of opal_dp4),
+abutment 54, spec 43 (the tap's bench at both corners), drc 42, lvs 5, pex 5, liberty 2, lef 1;
+lock, original and rebuilt under 1.
 
-Characterisation: one ngspice run for each of the three arcs of opal_mux2_1 at each corner
-(2 side states x 49 points, 24 to 33 s each) and one for pins and leakage at each corner (6 to
-7 s); 8 runs, 101 s on 2 workers.
+Characterisation: one ngspice run for each arc of each cell at each corner (49 points for each
+side state, 24 to 45 s), one for each three-state output's enable (about 25 s), disable (about
+4 s) and driver-off capacitance (1 s), and one for pins and leakage (1 to 8 s); 36 runs. The
+windows after each edge grew from 30 to 60 ns/pF with the two-device stacks of the three-state
+cells, which lengthened every arc run by about a third.
 
 ## Unit costs measured before they are spent
 
@@ -42,7 +49,9 @@ Characterisation: one ngspice run for each of the three arcs of opal_mux2_1 at e
 | one ngspice sweep of 49 points (one side state of A0 -> Y, rise and fall) on the extracted opal_mux2_1, typical corner | the characteriser's deck for that arc cut to one side state, `taskset -c 5 ngspice -b deck.sp`, commit dec4f05, one core of 8 | 14.6 |
 | the same at the slow corner | as above | 15.6 |
 
-At the present size the run takes about 6 minutes of its 45. A 49-point sweep costs about 15 s
-on one core, about 0.3 s a point with its rising and falling edge, so a cell of the size of
-opal_mux2_1 adds about 50 s on 2 cores; the Monte Carlo benches and the block will spend most of
-the rest, and each is measured here when it comes.
+At the present size the run takes about 13.5 minutes of its 45, characterisation the largest
+part. A 49-point sweep cost about 15 s on one core with the windows of commit dec4f05 (about
+0.3 s a point with its rising and falling edge) and about a third more with today's; a static
+cell of the size of opal_mux2_1 adds about 70 s on 2 cores. The dynamic cells with their
+constraint tables and the Monte Carlo benches will spend most of the rest, and each is measured
+here when it comes.
