@@ -1,6 +1,7 @@
 # Figures of one routed block: core, instances, wire length, parasitics and the worst path
-# Inputs from the environment: MEASURE_ODB, MEASURE_LIBS (a list), MEASURE_SDC, MEASURE_RULES,
-# MEASURE_SPEF (written). Each section opens with a line "== name" for block/compare/report.py.
+
+# inputs: MEASURE_ODB, MEASURE_LIBS (a list), MEASURE_SDC, MEASURE_RULES, MEASURE_SPEF (written);
+# each section below opens with a line "== name" for block/compare/report.py
 foreach name {MEASURE_ODB MEASURE_LIBS MEASURE_SDC MEASURE_RULES MEASURE_SPEF} {
   if {![info exists ::env($name)]} { puts "measure: error: $name is not set"; exit 1 }
 }
