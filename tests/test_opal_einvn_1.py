@@ -1,8 +1,5 @@
 """opal_einvn_1: its schematic, and every input state in ngspice on its extracted netlist."""
-import os
 import re
-import shutil
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -11,14 +8,14 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))  # so `pytest tests/` imports the package as `python3 -m pytest` does
 
-from opal_slice import logic, tech  # noqa: E402
+from opal_slice import logic  # noqa: E402
 from opal_slice.cells.table import CELLS  # noqa: E402
-from opal_slice.char import setup  # noqa: E402
 from opal_slice.views import xschem_export  # noqa: E402
+
+import cellsim  # noqa: E402
 
 CELL = "opal_einvn_1"
 DECK = REPO / "tests" / "cases" / f"{CELL}_states.cir"
-NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
 TOLERANCE = 0.1          # of VDD, for driven and for floating levels
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # (model, drain, gate, source, bulk): the enable inverter, then the stacks with the enable
@@ -42,53 +39,13 @@ def test_symbol_pin_order():
 
 def test_schematic_devices(tmp_path):
     """The exported schematic: first card in the symbol's pin order, six devices as specified."""
-    assert shutil.which("xschem"), "xschem not found on PATH"
-    home = tmp_path / "home"
-    home.mkdir()
-    run = subprocess.run([sys.executable, "-m", "opal_slice.views.xschem_export", "-o",
-                          str(tmp_path), CELL], cwd=REPO, env=dict(os.environ, HOME=str(home)),
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, f"export failed ({run.returncode}):\n{run.stdout}\n{run.stderr}"
-    netlist = tmp_path / f"{CELL}.spice"
-    xschem_export.check_first_card(netlist, CELL, CELLS[CELL].port_order)
-    cards = [l.strip() for l in open(netlist) if l.strip() and not l.strip().startswith("*")]
-    assert cards[-1].lower() == ".ends", f"{netlist} does not end with .ends"
-    devices = Counter()
-    for card in cards[1:-1]:
-        words = card.split()
-        assert words[0].startswith("X") and len(words) >= 6, f"unexpected card: {card}"
-        model = words[5]
-        assert dict(w.split("=", 1) for w in words[6:]) == PARAMS[model], card
-        devices[(model, *words[1:5])] += 1
-    assert devices == DEVICES
+    assert cellsim.exported_devices(CELL, tmp_path, lambda words: PARAMS[words[5]]) == DEVICES
 
 
 # --- function in ngspice ------------------------------------------------------------------------
 
 def run_deck(folder):
-    """The deck beside the extracted netlist, with the kit's models by absolute path and a
-    .spiceinit that loads the kit's OSDI files; its .meas values by name."""
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    assert NETLIST.is_file(), \
-        f"{NETLIST} missing: `make extracted` writes it (signoff extract)"
-    xschem_export.check_first_card(NETLIST, CELL, CELLS[CELL].port_order)
-    text = DECK.read_text()
-    assert "$PDK_ROOT/" in text, f"{DECK} does not read the kit's models from $PDK_ROOT"
-    (folder / DECK.name).write_text(text.replace("$PDK_ROOT", tech.pdk_root()))
-    shutil.copy(NETLIST, folder)
-    (folder / ".spiceinit").write_text("".join(f"osdi {p}\n" for p in setup.osdi_files()))
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, f"ngspice exited {run.returncode}:\n{log}"
-    values = {}
-    for line in log.splitlines():
-        m = MEAS.match(line.strip())
-        if m:
-            assert m.group(1) not in values, f"{m.group(1)} printed twice:\n{log}"
-            values[m.group(1)] = float(m.group(2))
-    return values, log
+    return cellsim.run_deck(DECK, CELL, folder, MEAS)
 
 
 def test_every_state_against_the_cell_table(tmp_path):

@@ -55,10 +55,10 @@ def our_areas(report_path):
     return areas
 
 
-def source_commit():
-    """The last commit that touched what the areas come from."""
+def source_commit(paths=("opal_slice", "xschem"), cwd=None):
+    """The last commit that touched what a report comes from."""
     try:
-        out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "opal_slice", "xschem"],
+        out = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=cwd,
                              capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         out = ""

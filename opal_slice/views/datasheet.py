@@ -4,11 +4,11 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 from opal_slice import libread, logic, tech, template
 from opal_slice.char import setup
+from opal_slice.compare.area import source_commit
 from opal_slice.cells.table import CELLS
 from opal_slice.views import units
 
@@ -405,17 +405,6 @@ def signoff_section(items, report_path):
 
 # --- the page ----------------------------------------------------------------------------------
 
-def source_commit():
-    """The last commit that touched what the page comes from."""
-    try:
-        out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "opal_slice", "xschem",
-                              "lib"], cwd=REPO, capture_output=True, text=True,
-                             check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        out = ""
-    return out or "uncommitted"
-
-
 def check_cell(name):
     if name not in CELLS:
         raise DatasheetError(f"{name} is not in the cell table")
@@ -536,7 +525,7 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default=os.path.join("build", "gds"))
     parser.add_argument("--out", default=os.path.join("build", "datasheets"))
     args = parser.parse_args(argv)
-    commit = source_commit()
+    commit = source_commit(("opal_slice", "xschem", "lib"), cwd=REPO)
     try:
         pages = {name: make_page(name, args.report, args.lib_dir, commit) for name in args.cells}
         for name in pages:
