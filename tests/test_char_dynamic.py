@@ -331,6 +331,43 @@ def test_liberty_of_a_dynamic_cell_reads_back(tmp_path):
     assert read.leakage == pytest.approx(150.0)
 
 
+# jobs of the pool
+
+@pytest.mark.parametrize("order", [("opal_dmuxn2_1", "opal_dmuxp2_1"),
+                                   ("opal_dmuxp2_1", "opal_dmuxn2_1")])
+def test_each_run_keeps_its_cells_axes_and_its_corners_grid(tmp_path, monkeypatch, order):
+    """The pool calls the runs after jobs() has made them all: each must run on the axes of its
+    own cell and the grid of its own corner, not those of the last cell or corner made."""
+    ends = {"opal_dmuxn2_1": (0.0451, 1.2), "opal_dmuxp2_1": (0.028, 0.9)}
+    found = {name: dynrun.Limits(cap, slew, 5, 0.0, {}, {}, 0.9, 0.0186)
+             for name, (cap, slew) in ends.items()}
+    corners = [corner("tt"), corner("ss")]
+    grids = {corners[0].name: ((0.0186, 0.0966), (0.001, 0.0234)),
+             corners[1].name: ((0.02, 0.1), (0.0012, 0.03))}
+    for name in order:
+        (tmp_path / f"{name}.spice").write_text("")
+    monkeypatch.setattr(setup, "grid", lambda name: grids[name])
+    monkeypatch.setattr(setup, "thresholds", lambda name: THRESHOLDS)
+    monkeypatch.setattr(dynrun, "_job", lambda cell, corner, netlist, thresholds, folder, run:
+                        lambda: run(None))
+    for name in ("clock_arc", "data_arc", "constraint_run"):
+        monkeypatch.setattr(dynrun, name, lambda bench, item, slews, loads: (slews, loads))
+    monkeypatch.setattr(dynrun, "pins_run", lambda bench, slew, load: (slew, load))
+
+    made = dynrun.jobs(list(order), corners, str(tmp_path), str(tmp_path / "work"), found)
+    kinds = set()
+    for (corner_name, name, kind, _), job, _, _ in made:
+        kinds.add(kind)
+        kit_slews, kit_loads = grids[corner_name]
+        if kind == "pins":
+            assert job() == (kit_slews[1], kit_loads[0])
+            continue
+        slews, loads = job()
+        assert (slews[0], loads[0]) == (kit_slews[0], kit_loads[0])
+        assert (slews[-1], loads[-1]) == (ends[name][1], ends[name][0])
+    assert kinds == {"clock", "data", "constraint", "pins"}
+
+
 # ngspice: a missing netlist, output that cannot be read, a failed measure
 
 def test_missing_netlist_fails_naming_it(tmp_path):

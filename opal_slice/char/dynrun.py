@@ -487,6 +487,20 @@ def labels(cell):
     return runs
 
 
+def _run_of(kind, item, slews, loads):
+    """One arc's or constraint's run on the given axes. The pool calls it after the loops of
+    jobs() have moved on, so each run holds its own axes rather than the loops' last."""
+    if kind == "clock":
+        return lambda bench: clock_arc(bench, item, slews, loads)
+    if kind == "data":
+        return lambda bench: data_arc(bench, item, slews, loads)
+    return lambda bench: constraint_run(bench, item, slews, loads)
+
+
+def _pins_run_of(slew, load):
+    return lambda bench: pins_run(bench, slew, load)
+
+
 def jobs(names, corners, netlist_dir, work, found_limits):
     from opal_slice.cells.table import CELLS
     from opal_slice.char import setup
@@ -500,17 +514,12 @@ def jobs(names, corners, netlist_dir, work, found_limits):
             slews, loads, _ = axes(found_limits[name], kit_slews, kit_loads)
             for kind, label, item in labels(cell):
                 folder = os.path.join(work, corner.name, name, label.replace(" -> ", "_"))
-                if kind == "clock":
-                    run = (lambda a: lambda bench: clock_arc(bench, a, slews, loads))(item)
-                elif kind == "data":
-                    run = (lambda a: lambda bench: data_arc(bench, a, slews, loads))(item)
-                else:
-                    run = (lambda c: lambda bench: constraint_run(bench, c, slews, loads))(item)
+                run = _run_of(kind, item, slews, loads)
                 found.append(((corner.name, name, kind, label),
                               _job(cell, corner, netlist, thresholds, folder, run), None, folder))
             folder = os.path.join(work, corner.name, name, "pins")
             run = _job(cell, corner, netlist, thresholds, folder,
-                       lambda bench: pins_run(bench, kit_slews[1], kit_loads[0]))
+                       _pins_run_of(kit_slews[1], kit_loads[0]))
             found.append(((corner.name, name, "pins", "pins and leakage"), run, None, folder))
     return found
 
