@@ -311,7 +311,7 @@ def test_judges_refuse_missing_or_garbled_figures():
 
 
 def test_evaluation_within_the_phase_at_the_slow_corner(tmp_path):
-    """The selected branch discharges 50 fF (max_capacitance) within the 2 ns phase."""
+    """The selected branch discharges 50 fF (the review probe's load) within the 2 ns phase."""
     values, log = run_deck("evaluation_slow.cir", tmp_path)
     print(", ".join(f"{k} {values[k] * 1e9:.3f} ns" for k in values if k.startswith("t_eval")))
     failures = evaluation_failures(values)

@@ -326,7 +326,7 @@ def test_stack_current_against_hand_figure(tmp_path):
 
 @pytest.mark.parametrize("process", ["tt", "ss"])
 def test_evaluation_within_the_phase(tmp_path, process):
-    """Each branch pulls Y, loaded with the rated 30 fF, to 90% of VDD within the 2 ns phase."""
+    """Each branch pulls Y, loaded with the review probe's 30 fF, to 90% of VDD within the phase."""
     deck, where = at_corner(CASES / "evaluate.cir", process, tmp_path)
     values, log = run_deck(deck, tmp_path)
     for key in ("vdd_level", "eval0", "eval1", "delay0", "delay1", "yend0", "yend1"):

@@ -5,7 +5,8 @@ opal_dmuxn2_1 evaluation: the selected branch discharges 50 fF within the 2 ns p
 * CK: precharge 0 to 2 ns, evaluation 2 to 4 ns, precharge 4 to 6 ns; 0.1 ns edges.
 * XS0: S0 and D0 high before CK rises. XS1: S1 and D1 high before CK rises.
 * XLATE: S0 high, D0 rising 0.1 ns after CK starts to rise (a NORA input arriving in the phase).
-* Each Y carries 50 fF, the n-type cells' max_capacitance, and the keeper fights throughout.
+* Each Y carries 50 fF, the review probe's load (max_capacitance is 45.1 fF), and the keeper
+* fights throughout.
 * t_* are from CK at 50% to Y at 10% of VDD; y_* are levels at fixed times.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss

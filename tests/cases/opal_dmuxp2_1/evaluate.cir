@@ -6,7 +6,8 @@ opal_dmuxp2_1 evaluation: each branch pulls Y high through the foot in one 2 ns 
 * and data are low from the start of the predischarge before its evaluation, so the predischarge
 * pulls its inner nodes and the foot down through Y and the evaluation charges them again;
 * the keeper fights Y until the inverter turns it off. Branch 0 evaluates in 2 to 4 ns, branch
-* 1 in 6 to 8 ns. LOAD on Y is the rated load (30 fF).
+* 1 in 6 to 8 ns. LOAD on Y is the review probe's load,
+* 30 fF (max_capacitance is 28.0 fF).
 * Measure names: eval<i> the time from CKB falling through VDD/2 to Y rising through 90% of
 * VDD, delay<i> to Y rising through VDD/2; yend<i> Y at the end of the phase.
 

@@ -112,6 +112,23 @@ edge doubled) until halving it moved no delay by more than 1 ps.
 | the drawn opal_dmuxn2_1 whole, on its extracted netlist | `taskset -c 5 python3 -m opal_slice.char --jobs 1 opal_dmuxn2_1 opal_dmuxp2_1` | 398 (typical 204.3, slow 192.0, limits 2.1) |
 | the drawn opal_dmuxp2_1 whole | as above | 714 (typical 349.5, slow 361.7, limits 2.9) |
 
+The last four rows were measured with a characteriser that ran every dynamic cell's arcs and
+constraints on the axes of the last cell that the command named, so the drawn opal_dmuxn2_1
+ran on opal_dmuxp2_1's loads (up to 28 fF in place of 45.1). At commit 9dc734e each cell keeps
+its own axes, and the same four units took these, the two commands at once on the shared
+machine:
+
+| unit | run | time (s) |
+|---|---|---|
+| the drawn opal_dmuxn2_1 whole | `taskset -c 5 python3 -m opal_slice.char --jobs 1 --work build/dyn_char/work --out build/dyn_char/lib opal_dmuxn2_1 opal_dmuxp2_1`, commit 9dc734e | 400 (typical 187.9, slow 210.1, limits 1.9) |
+| the drawn opal_dmuxp2_1 whole | as above | 644 (typical 321.7, slow 320.3, limits 1.7) |
+| opal_dmuxn2_1 whole on the budget module's netlists | `taskset -c 6 python3 -m opal_slice.char --jobs 1 --netlists build/dyn_char/netlists --work build/dyn_char/probe_work --out build/dyn_char/probe_lib opal_dmuxn2_1 opal_dmuxp2_1`, commit 9dc734e, netlists from `budget.write_probe_netlists`, the drawn cells' LEF for the area | 341 (typical 161.3, slow 177.6, limits 2.1) |
+| opal_dmuxp2_1 the same | as above | 448 (typical 205.2, slow 241.0, limits 1.6) |
+
+With these the drawn-to-probe ratios are 1.17 (n-type) and 1.44 (p-type), and the row of the
+four dynamic cells below would be 3428 s in place of 3351, 77 s more. The estimate below is
+still made of the earlier rows.
+
 Of a 2:1 cell's time, the constraint tables take 78% (the forbidden setups at 1 fF alone 45%),
 the arcs 14% and pins and leakage 8%. Of a 4:1 cell's, the constraints take 61 to 72% and the
 pins 19 to 28%: its 8 inputs each have 3 tables of 8 side states, and its pins 528 states of the

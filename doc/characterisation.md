@@ -15,6 +15,10 @@ simulate again, with the kit's models (cornerMOSlv.lib and the compiled models t
 | typ_1p20V_25C | mos_tt | 1.20 | 25 |
 | slow_1p08V_125C | mos_ss | 1.08 | 125 |
 
+The tables and the dynamic cells' limits hold at these two corners only. At 1.08 V a cold die
+is slower than at 125 C: at ss, 1.08 V, -40 C opal_dmuxp2_1 fails to evaluate into its
+max_capacitance with its clock at max_transition.
+
 The corners are read from the locked signoff/opal.limits.toml. Every table is 7 x 7 on the
 index points of the kit's own delay template (TIMING_DELAY_7x7ds1 of the kit's Liberty file of
 the same corner name), so that our tables and the kit's compare point for point:
@@ -159,31 +163,32 @@ has.
 
 ### Results on the drawn cells
 
-`taskset -c 2,3,4,6,7 python3 -m opal_slice.char --jobs 3 --work build/dyn_char/work --out
-build/dyn_char/lib opal_dmuxn2_1 opal_dmuxp2_1`, netlists of `signoff extract` of the drawn
-cells of commits 334bf3d and 6e0c451, characteriser in the working tree on a8db9c9, on a machine
-shared with other work. Delays at the axis' first slew.
+`taskset -c 0,1,2,3 python3 -m opal_slice.char --jobs 4 --work build/dyn_char/work --out
+build/dyn_char/lib opal_dmuxn2_1 opal_dmuxp2_1` at commit 9dc734e, on the netlists that
+`signoff extract` wrote for the drawn cells of that commit
+(`make build/extracted/opal_dmuxn2_1.spice build/extracted/opal_dmuxp2_1.spice`), on an 8-core
+machine shared with other work. Delays at the axis' first slew.
 
 | figure | opal_dmuxn2_1 typical | opal_dmuxn2_1 slow | opal_dmuxp2_1 typical | opal_dmuxp2_1 slow |
 |---|---|---|---|---|
 | max_capacitance (fF) | 45.1 | 45.1 | 28.0 | 28.0 |
 | max_transition (ns) | 1.2 | 1.2 | 1.2 | 1.2 |
-| evaluate delay at max_capacitance (ps) | 212.7 | 349.4 | 360.8 | 517.6 |
-| the same at max_transition (ps) | 436.3 | 645.8 | 711.2 | 897.3 |
-| precharge delay at max_capacitance (ps) | 212.3 | 328.8 | 145.0 | 239.4 |
-| D0 -> Y at max_capacitance (ps) | 206.9 | 341.0 | 346.5 | 497.9 |
+| evaluate delay at max_capacitance (ps) | 307.1 | 506.6 | 360.8 | 517.6 |
+| the same at max_transition (ps) | 550.0 | 815.7 | 711.2 | 897.3 |
+| precharge delay at max_capacitance (ps) | 300.7 | 467.7 | 145.0 | 239.4 |
+| D0 -> Y at max_capacitance (ps) | 301.2 | 498.4 | 346.5 | 497.9 |
 | forbidden setup, D0 and D1 (ps) | -138 to 1 | -284 to -39 | -353 to -35 | -438 to -45 |
 | forbidden setup, S0 and S1 (ps) | -130 to -15 | -269 to -44 | -369 to -39 | -458 to -49 |
-| hold, all inputs (ps) | -1592 to -924 | -1335 to -555 | -1363 to -550 | -1044 to -214 |
-| legal setup, all inputs (ps) | 403 to 1087 | 659 to 1430 | 634 to 1495 | 953 to 1806 |
+| hold, all inputs (ps) | -1404 to -712 | -1026 to -238 | -1363 to -550 | -1044 to -214 |
+| legal setup, all inputs (ps) | 592 to 1307 | 971 to 1753 | 634 to 1495 | 953 to 1806 |
 | pin capacitance D0, S0, clock (fF) | 1.39, 2.13, 3.95 | 1.36, 2.11, 3.78 | 2.01, 2.74, 3.84 | 1.97, 2.70, 3.68 |
 | mean leakage (pW) | 124.9 | 469.4 | 218.8 | 1139.4 |
-| the corner's runs on one core alone (s) | 204.3 | 192.0 + 2.1 of limits | 349.5 | 361.7 + 2.9 of limits |
+| the corner's runs on one core alone (s) | 187.9 | 210.1 + 1.9 of limits | 321.7 | 320.3 + 1.7 of limits |
 
-The whole run (both cells, both corners, limits first) took 457 s on three workers. The same
-command with `--jobs 1` under `taskset -c 5` gave the run times of the last row (1109 s in all)
-and the same two Liberty files, byte for byte. The review's probe had found 50 fF (n-type) and
-30 fF (p-type).
+The whole run (both cells, both corners, limits first) took 290 s on four workers. The same
+command with `--jobs 1` under `taskset -c 5`, in a clone of the same commit, gave the run times
+of the last row (1046 s in all) and the same two Liberty files, byte for byte. The review's
+probe had found 50 fF (n-type) and 30 fF (p-type).
 
 ## Cells without logic
 

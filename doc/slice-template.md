@@ -343,12 +343,12 @@ Gat_b, and the end-to-end drops; Y crosses the CK line on Metal3 once (0.20 x 0.
 
 #### Figures
 
-Evaluation is the time from CK at 50% to Y at 10% of VDD into 50 fF (the n-type
-max_capacitance), the keeper fighting; S0 and S1 with their data high before CK rises, and
-"D0 late" with D0 rising 0.1 ns after CK begins to rise. Droop is VDD less the least Y in the
-evaluation at 1 fF, for the worst one-hot pattern with its history: evaluations with both data
-high and both selects low, a precharge with the data still high, both data falling 0.5 ns
-before CK rises, and one select rising 0.3 ns into the evaluation; the worse of S0 and S1.
+Evaluation is the time from CK at 50% to Y at 10% of VDD into 50 fF (the review probe's load;
+max_capacitance is 45.1 fF), the keeper fighting; S0 and S1 with their data high before CK
+rises, and "D0 late" with D0 rising 0.1 ns after CK begins to rise. Droop is VDD less the least
+Y in the evaluation at 1 fF, for the worst one-hot pattern with its history: evaluations with
+both data high and both selects low, a precharge with the data still high, both data falling 0.5
+ns before CK rises, and one select rising 0.3 ns into the evaluation; the worse of S0 and S1.
 
 | figure | corner | exported schematic, probe sizes | exported schematic | extracted |
 |---|---|---|---|---|
@@ -468,11 +468,11 @@ above S1's line; Magic on variants of the layout, without LVS).
 
 #### Figures
 
-Evaluation is the time from CKB at 50% to Y at 90% of VDD into 30 fF (the p-type
-max_capacitance), the keeper fighting; the selected branch's select and data low from the start
-of the predischarge before, so that the evaluation charges its inner nodes and the foot again.
-Droop is the highest Y in the phase at 1 fF, for the worst one-hot pattern with its history:
-evaluations with both data low and both selects high (every inner node charged), a
+Evaluation is the time from CKB at 50% to Y at 90% of VDD into 30 fF (the review probe's load;
+max_capacitance is 28.0 fF), the keeper fighting; the selected branch's select and data low from
+the start of the predischarge before, so that the evaluation charges its inner nodes and the
+foot again. Droop is the highest Y in the phase at 1 fF, for the worst one-hot pattern with its
+history: evaluations with both data low and both selects high (every inner node charged), a
 predischarge with the data still low, both data rising 0.9 ns before CKB falls, and one select
 falling 0.5 ns into the evaluation; the worse of S0 and S1. The foot pattern adds the foot
 rising under Y: after an evaluation that charges every node, D1 rises early in the predischarge,
