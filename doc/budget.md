@@ -16,6 +16,7 @@ cores.
 | the same, commit fc4f6b1 (the block at 32 bits, opal_dp32, with tap columns every 8 bits and its IR drop at both corners) | 2 of an 8-core machine, four helpers' runs on the other cores | 7 | 806 | 813 |
 | the same, commit 0473e78 (the second opal_ebufn_4, the comparison from an upstream stage and the bus handover runs in the reports) | 2 of an 8-core machine, four helpers' runs on the other cores | 9 | 919 | 928 |
 | the same, commit ead8ed8 (the drawn dynamic cells opal_dmuxn2_1 and opal_dmuxp2_1, and signoff/opal_dynamic.toml) | 2 of an 8-core machine, a helper's characterisation runs on the other cores | 9 | 1107 | 1116 |
+| the same, commit b46c8db (the dynamic characteriser's runs keep their own cell's axes, and documents) | 2 of an 8-core machine, the other cores idle | 8 | 974 | 982 |
 
 ## Stages
 
@@ -67,6 +68,12 @@ configuration as before (arcs 78, logic 67, routed 66, drc 55, faults 55, abutme
 signoff/opal_dynamic.toml (drc 30, abutment 35, the rest 3 s or less, by its own timing). The
 whole run grew by 188 s over commit 0473e78; pytest grew by 55 s with its new tests, and the
 rest was not taken apart.
+
+At commit b46c8db: characterisation 289 s, pytest 774 tests in 210 s, signoff of the main
+configuration (arcs 74, logic 67, abutment 63, faults 54, routed 46, drc 34, spec 24), the
+assemblies' run (drc 24, logic 10, spec 10) and signoff/opal_dynamic.toml (abutment 40, drc 29,
+the rest 4 s or less). The whole run took 134 s less than at ead8ed8, with the machine's other
+cores idle in this run and busy in that one; the stages were not timed apart.
 
 ## Unit costs measured before they are spent
 
