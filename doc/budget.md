@@ -72,8 +72,9 @@ rest was not taken apart.
 At commit b46c8db: characterisation 289 s, pytest 774 tests in 210 s, signoff of the main
 configuration (arcs 74, logic 67, abutment 63, faults 54, routed 46, drc 34, spec 24), the
 assemblies' run (drc 24, logic 10, spec 10) and signoff/opal_dynamic.toml (abutment 40, drc 29,
-the rest 4 s or less). The whole run took 134 s less than at ead8ed8, with the machine's other
-cores idle in this run and busy in that one; the stages were not timed apart.
+the rest 4 s or less); the stages were not timed apart. A second run of the same kind at
+c3c5b33, which changed only this file, took 1089 s with characterisation at 352 s, so two runs
+of one tree on this machine differ by about 100 s.
 
 ## Unit costs measured before they are spent
 

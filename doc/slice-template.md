@@ -347,8 +347,8 @@ Evaluation is the time from CK at 50% to Y at 10% of VDD into 50 fF (the review 
 max_capacitance is 45.1 fF), the keeper fighting; S0 and S1 with their data high before CK
 rises, and "D0 late" with D0 rising 0.1 ns after CK begins to rise. Droop is VDD less the least
 Y in the evaluation at 1 fF, for the worst one-hot pattern with its history: evaluations with
-both data high and both selects low, a precharge with the data still high, both data falling 0.5
-ns before CK rises, and one select rising 0.3 ns into the evaluation; the worse of S0 and S1.
+both data high and both selects low, a precharge with the data still high, both data falling
+0.5 ns before CK rises, and one select rising 0.3 ns into the evaluation; the worse of S0 and S1.
 
 | figure | corner | exported schematic, probe sizes | exported schematic | extracted |
 |---|---|---|---|---|
